@@ -1,0 +1,189 @@
+# ------------------------------------------------------------------------------
+# centroid.tcl      Common-centroid MOS rows with dummies and gate ties
+# ------------------------------------------------------------------------------
+
+# ---- defaults ----------------------------------------------------------------
+set wb::unit_gap        0.60
+set wb::strap_width     0.30
+set wb::via_size        0.30
+set wb::track_width     0.30
+set wb::track_pitch     0.70
+set wb::bus_width       0.30
+set wb::bus_gap         0.40
+set wb::ring_margin     0.60
+
+# Geometry of the kit's generator with nf 2, no vias and gate contacts on top
+# only, measured from its output. The finger pitch is l + 0.38. The cell box
+# is the diffusion and poly for NMOS and the n-well for PMOS, so the offsets
+# from that box differ: beyond the outer contact centres, gate contact below
+# the top, diffusion below the top and above the bottom.
+set wb::sd_pitch        0.38
+set wb::box_offsets     {
+    sg13_hv_nmos {0.15 0.15 0.37 0.18}
+    sg13_hv_pmos {0.77 0.40 0.62 0.62}
+}
+set wb::pad_half_less   0.02
+set wb::pad_half_height 0.08
+
+proc wb::via_at {type x y} {
+    set h [expr {$::wb::via_size / 2.0}]
+    wb::rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Draw a row of nf 2 units (source in the middle, drains outside) following
+# pattern, for example XABBAX. X is a dummy whose drains, source and gate are
+# tied to the body net. nets maps each device letter to {drain gate}. The
+# sources of every active unit share one Metal1 bus, named source. When source
+# equals body, the bus is joined to the guard ring. A substrate ring (an n-well
+# ring for PMOS) is drawn around the row, and one Metal3 track for each net is drawn above it.
+# Returns a dict of track positions and the ring box.
+proc wb::device_row {device w l pattern nets source body {x0 0} {y0 0}} {
+    if {![dict exists $::wb::box_offsets $device]} {
+        error "device_row: unknown device $device"
+    }
+    lassign [dict get $::wb::box_offsets $device] beyond gate_below diff_below diff_above
+    set pitch_f [expr {$l + $::wb::sd_pitch}]
+    set unit_w  [expr {2 * $pitch_f + 2 * $beyond}]
+    set step    [expr {2 * $pitch_f + 0.30 + $::wb::unit_gap}]
+    set units   [string length $pattern]
+
+    # unit placement
+    set centres {}
+    set index 0
+    foreach role [split $pattern ""] {
+        set x [expr {$x0 + $index * $step}]
+        set name XU$index
+        box [wb::snap $x]um [wb::snap $y0]um [wb::snap $x]um [wb::snap $y0]um
+        magic::gencell sg13g2::$device $name w $w l $l nf 2 guard 0 \
+            viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
+        select cell $name
+        lassign [box values] bx1 by1 bx2 by2
+        set measured [expr {($bx2 - $bx1) / 2.0 - $beyond}]
+        if {abs($measured - $pitch_f) > 0.006} {
+            error "device_row: generator pitch $measured differs from $pitch_f"
+        }
+        lappend centres [list $role [expr {($bx1 + $bx2) / 2.0}] $by1 $by2]
+        incr index
+    }
+    select clear
+    lassign [lindex $centres 0] role cx by1 by2
+    set diff_top [expr {$by2 - $diff_below}]
+    set diff_bot [expr {$by1 + $diff_above}]
+    set diff_mid [expr {($diff_top + $diff_bot) / 2.0}]
+    set gate_y   [expr {$by2 - $gate_below}]
+
+    # track list, one per net, body last
+    set tracks {}
+    foreach role [split $pattern ""] {
+        if {$role eq "X"} continue
+        if {![dict exists $nets $role]} {
+            error "device_row: no nets for device $role"
+        }
+        foreach net [dict get $nets $role] {
+            if {[lsearch -exact $tracks $net] < 0} { lappend tracks $net }
+        }
+    }
+    if {[string first X $pattern] >= 0 && [lsearch -exact $tracks $body] < 0} {
+        lappend tracks $body
+    }
+
+    # ring box around the row and the source bus
+    set row_x1 [expr {[lindex $centres 0 1] - $unit_w / 2.0}]
+    set row_x2 [expr {[lindex $centres end 1] + $unit_w / 2.0}]
+    set bus_y2 [expr {$by1 - $::wb::bus_gap}]
+    set bus_y1 [expr {$bus_y2 - $::wb::bus_width}]
+    set m $::wb::ring_margin
+    set kind [expr {[string match *pmos* $device] ? "n" : "p"}]
+    set ring [wb::guard_ring $kind [expr {$row_x1 - $m}] [expr {$bus_y1 - $m}] \
+                  [expr {$row_x2 + $m}] [expr {$by2 + $m}]]
+    set ring_top [lindex $ring 3]
+
+    # track heights above the ring
+    set track_y {}
+    set y [expr {$ring_top + $::wb::track_pitch}]
+    foreach net $tracks {
+        dict set track_y $net $y
+        set y [expr {$y + $::wb::track_pitch}]
+    }
+    set track_x1 [expr {$row_x1 - $m + 0.30}]
+    set track_x2 [expr {$row_x2 + $m}]
+    set ht [expr {$::wb::track_width / 2.0}]
+    foreach net $tracks {
+        set ty [dict get $track_y $net]
+        wb::rect metal3 $track_x1 [expr {$ty - $ht}] $track_x2 [expr {$ty + $ht}]
+    }
+
+    # source bus
+    set active_x1 {}
+    set active_x2 {}
+    foreach entry $centres {
+        lassign $entry role cx
+        if {$role eq "X"} continue
+        if {$active_x1 eq ""} { set active_x1 [expr {$cx - 0.13}] }
+        set active_x2 [expr {$cx + 0.13}]
+    }
+    if {$source eq $body} {
+        set ring_x1 [lindex $ring 0]
+        set ring_x2 [lindex $ring 2]
+        wb::rect metal1 [expr {$ring_x1 + 0.02}] $bus_y1 [expr {$ring_x2 - 0.02}] $bus_y2
+    } else {
+        wb::rect metal1 $active_x1 $bus_y1 $active_x2 $bus_y2
+    }
+
+    # unit wiring
+    set hs [expr {$::wb::strap_width / 2.0}]
+    set v  $::wb::via_size
+    foreach entry $centres {
+        lassign $entry role cx
+        set xl [expr {$cx - $pitch_f}]
+        set xr [expr {$cx + $pitch_f}]
+
+        # gate bridge over both gate contacts
+        set pad [expr {$l / 2.0 - $::wb::pad_half_less}]
+        wb::rect metal1 [expr {$cx - $pitch_f / 2.0 - $pad}] [expr {$gate_y - $::wb::pad_half_height}] \
+            [expr {$cx + $pitch_f / 2.0 + $pad}] [expr {$gate_y + $::wb::pad_half_height}]
+
+        # drains joined on a Metal2 strap
+        wb::via_at via1 $xl $diff_mid
+        wb::via_at via1 $xr $diff_mid
+        wb::rect metal2 [expr {$xl - $v / 2.0}] [expr {$diff_mid - $hs}] \
+            [expr {$xr + $v / 2.0}] [expr {$diff_mid + $hs}]
+
+        if {$role eq "X"} {
+            set drain_net $body
+            set gate_net  $body
+            wb::via_at via1 $cx $diff_mid
+        } else {
+            lassign [dict get $nets $role] drain_net gate_net
+            wb::rect metal1 [expr {$cx - 0.13}] $bus_y1 [expr {$cx + 0.13}] [expr {$diff_bot + 0.14}]
+        }
+
+        # risers to the tracks
+        set hv [expr {$v / 2.0}]
+        set gy [dict get $track_y $gate_net]
+        set dy [dict get $track_y $drain_net]
+        set gate_via [expr {$gate_y + 0.05}]
+        wb::via_at via1 $cx $gate_via
+        wb::rect metal2 [expr {$cx - $hv}] [expr {$gate_via - $hv}] [expr {$cx + $hv}] [expr {$gy + $hv}]
+        wb::via_at via2 $cx $gy
+        wb::rect metal2 [expr {$xl - $hv}] [expr {$diff_mid - $hs}] [expr {$xl + $hv}] [expr {$dy + $hv}]
+        wb::via_at via2 $xl $dy
+    }
+
+    # body track down to the ring
+    if {[dict exists $track_y $body]} {
+        set by [dict get $track_y $body]
+        set rx [expr {[lindex $ring 0] + $::wb::ring_width / 2.0}]
+        set ry [expr {$ring_top - $::wb::ring_width / 2.0}]
+        set hv [expr {$v / 2.0}]
+        wb::rect metal3 [expr {$rx - $hv}] [expr {$by - $ht}] $track_x1 [expr {$by + $ht}]
+        wb::rect metal3 [expr {$rx - $hv}] [expr {$ry + 0.2 - $hv}] [expr {$rx + $hv}] [expr {$by + $ht}]
+        wb::via_at via2 $rx [expr {$ry + 0.2}]
+        wb::via_at via1 $rx [expr {$ry + 0.2}]
+        wb::rect metal2 [expr {$rx - $hv}] [expr {$ry + 0.2 - $hv}] [expr {$rx + $hv}] [expr {$ry + 0.2 + 3 * $hv}]
+        wb::rect metal1 [expr {$rx - $hv}] [expr {$ry - $hv}] [expr {$rx + $hv}] [expr {$ry + 0.2 + $hv}]
+    }
+
+    return [dict create tracks $track_y track_x1 $track_x1 track_x2 $track_x2 ring $ring \
+                source_bus [list $active_x1 $bus_y1 $active_x2 $bus_y2]]
+}
