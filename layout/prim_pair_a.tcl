@@ -8,12 +8,6 @@ source $::env(WB_PRIMITIVES)/centroid.tcl
 
 wb::start prim_pair_a
 set row [wb::device_row sg13_hv_nmos 1.0 1.0 XABBAX {A {DA GA} B {DB GB}} S GND]
-foreach {net y} [dict get $row tracks] {
-    wb::pin $net metal3 [dict get $row track_x1] [expr {$y - 0.15}] \
-        [expr {[dict get $row track_x1] + 0.3}] [expr {$y + 0.15}]
-}
-lassign [dict get $row source_bus] x1 y1 x2 y2
-wb::pin S metal1 $x1 $y1 $x2 $y2
-lassign [dict get $row ring] x1 y1 x2 y2
-wb::pin GND metal1 $x1 $y1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}]
+wb::row_pins $row S GND
+wb::match pair {*}[dict get $row ring]
 wb::finish prim_pair_a

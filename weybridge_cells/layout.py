@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import ROOT, magic
-from .primitives import gds_post
+from .primitives import gds_post, markers
 
 
 def build(cell, root=ROOT):
@@ -16,10 +16,11 @@ def build(cell, root=ROOT):
         raise magic.MagicError(f"no layout script {script}")
     gds = Path(root) / "build" / "gds" / f"{cell}.gds"
     gds.unlink(missing_ok=True)
-    magic.run_script(script, Path(root) / "build" / "magic" / cell)
+    magic.run_script(script, Path(root) / "build" / "magic" / cell, root=root)
     if not gds.is_file():
         raise magic.MagicError(f"{script.name} wrote no {gds}")
     gds_post.finish(gds)
+    markers.add(gds)
     return gds
 
 

@@ -32,7 +32,7 @@ def magicrc():
     return rc
 
 
-def run_script(script, workdir, timeout=600):
+def run_script(script, workdir, timeout=600, root=ROOT):
     """Run one Magic Tcl script in batch, in workdir, and return its output.
 
     The primitives folder is passed as WB_PRIMITIVES so that every script
@@ -47,7 +47,7 @@ def run_script(script, workdir, timeout=600):
     workdir.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ)
     env["WB_PRIMITIVES"] = str(PACKAGE / "primitives")
-    env["WB_ROOT"] = str(ROOT)
+    env["WB_ROOT"] = str(Path(root).resolve())
 
     # Magic exits 0 after a Tcl error in a batch script, so the script is
     # sourced under catch and the outcome printed as a fixed word.
@@ -80,13 +80,13 @@ def run_script(script, workdir, timeout=600):
     return output
 
 
-def run_text(text, workdir, timeout=600):
+def run_text(text, workdir, timeout=600, root=ROOT):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     with tempfile.NamedTemporaryFile("w", suffix=".tcl", dir=workdir, delete=False) as handle:
         handle.write(text)
         path = Path(handle.name)
     try:
-        return run_script(path, workdir, timeout)
+        return run_script(path, workdir, timeout, root)
     finally:
         path.unlink(missing_ok=True)

@@ -187,3 +187,17 @@ proc wb::device_row {device w l pattern nets source body {x0 0} {y0 0}} {
     return [dict create tracks $track_y track_x1 $track_x1 track_x2 $track_x2 ring $ring \
                 source_bus [list $active_x1 $bus_y1 $active_x2 $bus_y2]]
 }
+
+# Label the tracks, the source bus and the ring of a row as ports.
+proc wb::row_pins {row source body} {
+    set x [dict get $row track_x1]
+    foreach {net y} [dict get $row tracks] {
+        wb::pin $net metal3 $x [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+    }
+    if {$source ne $body} {
+        lassign [dict get $row source_bus] x1 y1 x2 y2
+        wb::pin $source metal1 $x1 $y1 $x2 $y2
+    }
+    lassign [dict get $row ring] x1 y1 x2 y2
+    wb::pin $body metal1 $x1 $y1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}]
+}

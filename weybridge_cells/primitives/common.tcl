@@ -53,6 +53,15 @@ proc wb::pin {name layer x1 y1 x2 y2} {
     lappend ::wb::ports [list $name $layer $x1 $y1 $x2 $y2]
 }
 
+# ---- matched groups ----------------------------------------------------------
+# A matched group is marked by a text at its centre, added to the GDS after
+# Magic has written it (GDS layer 63/0, which Magic reads as a comment).
+set wb::matches {}
+
+proc wb::match {name x1 y1 x2 y2} {
+    lappend ::wb::matches [list $name [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
 # ---- output ------------------------------------------------------------------
 # Flatten the cell so that every shape is in the top cell, label the ports on
 # metal, then write the .mag and the GDS into the build tree.
@@ -73,4 +82,10 @@ proc wb::finish {cell} {
     select top cell
     file mkdir [file join $root build gds]
     gds write [file join $root build gds $cell.gds]
+    set marks [open [file join $root build gds $cell.marks] w]
+    foreach entry $::wb::matches {
+        puts $marks "match [join $entry { }]"
+    }
+    close $marks
+    set ::wb::matches {}
 }

@@ -1,0 +1,43 @@
+# ------------------------------------------------------------------------------
+# Makefile          Layouts, netlists, sign-off and tests
+# ------------------------------------------------------------------------------
+
+PYTHON      ?= python3
+PRODUCT     := ref_diode ref_resistor ladder_string
+PRIMITIVES  := prim_pair_a prim_pair_b prim_ladder_a prim_ladder_b
+CELLS       := $(PRODUCT) $(PRIMITIVES)
+GENERATED   := xschem/gen_device_schematics.py xschem/gen_resistor_schematics.py
+
+.PHONY: all layout netlists schematics signoff test check-layout sizing clean
+
+all: layout netlists
+
+# ---- layouts -----------------------------------------------------------------
+layout:
+	$(PYTHON) -m weybridge_cells.layout $(CELLS)
+
+# ---- schematics and netlists -------------------------------------------------
+schematics:
+	for script in $(GENERATED); do $(PYTHON) $$script || exit 1; done
+
+netlists:
+	$(PYTHON) -m weybridge_cells.netlist $(CELLS)
+
+# ---- sign-off ----------------------------------------------------------------
+signoff: layout netlists
+	signoff run signoff/eoc.toml
+
+check-layout:
+	$(PYTHON) -m weybridge_cells.checks.layout_check $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+# ---- analysis ----------------------------------------------------------------
+sizing:
+	$(PYTHON) -m weybridge_cells.sizing.reference
+
+# ---- tests -------------------------------------------------------------------
+test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------------
+# test_primitives_devices.py    Centroid row and guard ring entry points
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from weybridge_cells.primitives import devices
+
+NETS = {"A": ("DA", "GA"), "B": ("DB", "GB")}
+
+
+# ---- bad input ---------------------------------------------------------------
+@pytest.mark.parametrize("device, w, l, words", [
+    ("sg13_hv_nmos", 0.49, 1.0, "finger width"),
+    ("sg13_hv_nmos", 1.0, 0.44, "length"),
+    ("sg13_hv_pmos", 1.0, 0.39, "length"),
+    ("nokit_nmos", 1.0, 1.0, "unknown device"),
+    ("sg13_hv_nmos", 1.0, 1.0001, "grid"),
+    ("sg13_hv_nmos", "1", 1.0, "number"),
+])
+def test_bad_device_raises(device, w, l, words):
+    with pytest.raises(ValueError, match=words):
+        devices.check_device(device, w, l)
+
+
+def test_least_device_passes():
+    assert devices.check_device("sg13_hv_nmos", 0.5, 0.45) == (0.5, 0.45)
+
+
+@pytest.mark.parametrize("pattern, words", [
+    ("", "non-empty"),
+    ("ABBA", "dummy"),
+    ("XABBX", "not centred"),
+    ("XAABX", "not centred"),
+    ("XXX", "no device"),
+    ("XACAX", "no nets"),
+    ("Xab1X", "capital"),
+])
+def test_bad_pattern_raises(pattern, words):
+    with pytest.raises(ValueError, match=words):
+        devices.check_pattern(pattern, NETS)
+
+
+def test_centred_patterns_pass():
+    assert devices.check_pattern("XABBAX", NETS) == ["A", "B"]
+    assert devices.check_pattern("XABBAABBAX", NETS) == ["A", "B"]
+    assert devices.check_pattern("XXAAAAXX", NETS) == ["A"]
+
+
+def test_off_centre_allowed_only_when_asked():
+    assert devices.check_pattern("XAABX", NETS, centroid=False) == ["A", "B"]
+
+
+@pytest.mark.parametrize("kind, box, words", [
+    ("q", (0, 0, 5, 5), "kind"),
+    ("p", (0, 0, 0.995, 5), "at least"),
+    ("p", (0, 0, 5), "x1 y1 x2 y2"),
+    ("n", (0, 0, 5.0001, 5), "grid"),
+])
+def test_bad_ring_raises(kind, box, words):
+    with pytest.raises(ValueError, match=words):
+        devices.check_ring(kind, box)
+
+
+def test_bad_input_stops_before_magic(tmp_path):
+    with pytest.raises(ValueError):
+        devices.centroid_pair("bad", "sg13_hv_nmos", 0.3, 1.0, "XAX", {"A": ("D", "G")},
+                              "S", "GND", root=tmp_path)
+    assert not (tmp_path / "build").exists()
+
+
+# ---- builds ------------------------------------------------------------------
+@pytest.mark.magic
+def test_centroid_pair_builds(tmp_path):
+    gds = devices.centroid_pair("t_pair", "sg13_hv_nmos", 1.0, 1.0, "XABBAX", NETS, "S", "GND",
+                                root=tmp_path)
+    assert gds.stat().st_size > 1000
+
+
+@pytest.mark.magic
+def test_guard_ring_builds(tmp_path):
+    gds = devices.guard_ring("t_ring", "n", (0, 0, 4, 3), root=tmp_path)
+    assert gds.stat().st_size > 200

@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------------------
+# devices.py        Python entry points of the MOS and ring primitives
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+from .. import ROOT, magic
+
+# ---- kit limits --------------------------------------------------------------
+# Least length from the kit's Magic generator, least width from the models.
+# A row needs at least 0.5 um of finger width, because each drain contact
+# strip carries a 0.30 um via.
+DEVICES = {
+    "sg13_hv_nmos": {"lmin": 0.45, "wmin": 0.30},
+    "sg13_hv_pmos": {"lmin": 0.40, "wmin": 0.30},
+}
+ROW_WMIN = 0.50
+GRID = 0.005
+RING_KINDS = ("p", "n")
+RING_MIN_INNER = 1.0
+
+
+def _on_grid(value, what):
+    if abs(round(value / GRID) * GRID - value) > 1e-9:
+        raise ValueError(f"{what} {value} um is off the 5 nm grid")
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{what} must be a number, not {value!r}")
+    if value != value:
+        raise ValueError(f"{what} is NaN")
+    return float(value)
+
+
+def check_device(device, w, l):
+    if device not in DEVICES:
+        raise ValueError(f"unknown device {device!r}; known: {', '.join(DEVICES)}")
+    w = _number(w, "width")
+    l = _number(l, "length")
+    limits = DEVICES[device]
+    if w < max(limits["wmin"], ROW_WMIN):
+        raise ValueError(f"{device} finger width {w} um is below {max(limits['wmin'], ROW_WMIN)} um")
+    if l < limits["lmin"]:
+        raise ValueError(f"{device} length {l} um is below the kit minimum {limits['lmin']} um")
+    _on_grid(w, "width")
+    _on_grid(l, "length")
+    return w, l
+
+
+def check_pattern(pattern, nets, centroid=True):
+    """A row pattern: device letters with X for dummies, one or more at each end."""
+    if not isinstance(pattern, str) or not pattern:
+        raise ValueError("pattern must be a non-empty string")
+    if not pattern.isalpha() or not pattern.isupper():
+        raise ValueError(f"pattern {pattern!r} may hold only capital letters")
+    if pattern[0] != "X" or pattern[-1] != "X":
+        raise ValueError(f"pattern {pattern!r} needs a dummy (X) at each end")
+    letters = sorted(set(pattern) - {"X"})
+    if not letters:
+        raise ValueError(f"pattern {pattern!r} holds no device")
+    for letter in letters:
+        if letter not in nets:
+            raise ValueError(f"device {letter} of pattern {pattern!r} has no nets")
+        drain_gate = nets[letter]
+        if len(drain_gate) != 2 or not all(isinstance(n, str) and n for n in drain_gate):
+            raise ValueError(f"nets of {letter} must be (drain, gate) names")
+    if centroid:
+        middle = (len(pattern) - 1) / 2
+        for letter in letters:
+            places = [i for i, role in enumerate(pattern) if role == letter]
+            centre = sum(places) / len(places)
+            if abs(centre - middle) > 1e-9:
+                raise ValueError(f"device {letter} of {pattern!r} is not centred "
+                                 f"(centroid {centre}, row centre {middle})")
+    return letters
+
+
+def check_ring(kind, box):
+    if kind not in RING_KINDS:
+        raise ValueError(f"guard ring kind must be one of {RING_KINDS}, not {kind!r}")
+    if len(box) != 4:
+        raise ValueError("guard ring box needs x1 y1 x2 y2")
+    x1, y1, x2, y2 = (_number(v, "box coordinate") for v in box)
+    for value in (x1, y1, x2, y2):
+        _on_grid(value, "box coordinate")
+    if x2 - x1 < RING_MIN_INNER or y2 - y1 < RING_MIN_INNER:
+        raise ValueError(f"guard ring box must be at least {RING_MIN_INNER} um on each side")
+    return x1, y1, x2, y2
+
+
+def _tcl_dict(nets):
+    return " ".join(f"{letter} {{{drain} {gate}}}" for letter, (drain, gate) in sorted(nets.items()))
+
+
+def _prelude(names):
+    return "".join(f"source $::env(WB_PRIMITIVES)/{name}.tcl\n" for name in names)
+
+
+def centroid_pair(cell, device, w, l, pattern, nets, source, body, root=ROOT):
+    """Draw a common-centroid row of devices and write build/gds/CELL.gds."""
+    w, l = check_device(device, w, l)
+    check_pattern(pattern, nets, centroid=True)
+    for name in (source, body):
+        if not isinstance(name, str) or not name:
+            raise ValueError("source and body need net names")
+    script = _prelude(["common", "guard_ring", "centroid"]) + f"""
+wb::start {cell}
+set row [wb::device_row {device} {w} {l} {pattern} {{{_tcl_dict(nets)}}} {source} {body}]
+wb::row_pins $row {source} {body}
+wb::finish {cell}
+"""
+    return _run(cell, script, root)
+
+
+def guard_ring(cell, kind, box, hv=True, net="SUB", root=ROOT):
+    """Draw a guard ring alone around box (um) and write build/gds/CELL.gds."""
+    x1, y1, x2, y2 = check_ring(kind, box)
+    script = _prelude(["common", "guard_ring"]) + f"""
+wb::start {cell}
+set outer [wb::guard_ring {kind} {x1} {y1} {x2} {y2} {int(bool(hv))}]
+lassign $outer ox1 oy1 ox2 oy2
+wb::pin {net} metal1 $ox1 $oy1 [expr {{$ox1 + 0.3}}] [expr {{$oy1 + 0.3}}]
+wb::finish {cell}
+"""
+    return _run(cell, script, root)
+
+
+def _run(cell, script, root):
+    gds = Path(root) / "build" / "gds" / f"{cell}.gds"
+    gds.unlink(missing_ok=True)
+    magic.run_text(script, Path(root) / "build" / "magic" / cell, root=root)
+    if not gds.is_file():
+        raise magic.MagicError(f"no GDS written for {cell}")
+    return gds

@@ -1,0 +1,77 @@
+# weybridge-cells
+
+weybridge-cells is a library of Magic Tcl layout primitives for the SG13G2
+sg13_hv devices at 3.3 V, and the end-of-charge controller built from them. The
+controller connects an energy harvester to a storage cell through an NMOS pass
+switch and opens the switch when the cell reaches a set point. The set point is
+a tap of a resistor string fed by a MOSFET reference and chosen by a 6-bit trim
+code held in an on-chip register file.
+
+## 1 Set-up
+
+Two commands do all of the set-up on a fresh machine.
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds every layout and netlist from source and runs `signoff run signoff/eoc.toml` |
+| `make test` | installs the Python packages the tests need (numpy, scipy, pytest) and runs them |
+
+The tools below must be on the machine. They are not installed by the project.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
+| Magic | layouts, through the primitives in `weybridge_cells/primitives/` |
+| xschem | schematics and their netlists |
+| ngspice | the sizing study and the benches |
+| KLayout (Python module `klayout`) | the project's own layout check and GDS fix-ups |
+| the IHP SG13G2 process kit in `$PDK_ROOT/ihp-sg13g2` | devices, rules and models |
+
+Only `SIGNOFF PASS` on the last line of `signoff run` means the design is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which names every row, cell, view and fault of the
+specification not built or not met yet.
+
+## 2 Repository
+
+The repository is laid out as below.
+
+| path | holds |
+|---|---|
+| `weybridge_cells/` | the Python library: Magic runner, primitives, sizing, own checks |
+| `weybridge_cells/primitives/` | Magic Tcl procedures and their Python entry points |
+| `xschem/` | schematics, and the scripts that type out the regular ones |
+| `layout/` | one Magic Tcl script for each cell |
+| `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | the reference sizing study and the design review table |
+
+## 3 Make targets
+
+The Makefile targets are listed below.
+
+| target | action |
+|---|---|
+| `layout` | runs each `layout/CELL.tcl` in Magic and writes `build/gds/CELL.gds` |
+| `netlists` | netlists each `xschem/CELL.sch` into `build/netlists/CELL.spice` |
+| `schematics` | types out the generated schematics again |
+| `signoff` | `layout`, `netlists`, then `signoff run signoff/eoc.toml` |
+| `check-layout` | the project's own layout check on the built GDS files (run after `layout`) |
+| `sizing` | the reference sizing study, which rewrites `doc/reference_sizing.rst` |
+| `test` | the pytest suite |
+
+## 4 Primitives
+
+Each primitive draws the kit's devices with the kit's Magic generators and adds
+its own wiring, dummies, taps and rings. The Python entry points check their
+arguments and raise `ValueError` before Magic runs.
+
+| primitive | Tcl procedure | draws |
+|---|---|---|
+| `guard_ring` | `wb::guard_ring` | a substrate (p) or n-well (n) tap ring with contacts and a Metal1 ring around a box |
+| `centroid_pair` | `wb::device_row` | a row of nf 2 units in a common-centroid pattern, dummies tied to the body, Metal3 tracks, guard ring |
+| `resistor_ladder` | `wb::resistor_ladder` | a string of equal rhigh or rppd units with dummies and named Metal1 taps |
+
+Each primitive is also built at two parameter points as a cell of its own
+(`prim_pair_a`, `prim_pair_b`, `prim_ladder_a`, `prim_ladder_b`), which
+`signoff` checks with the product cells.
