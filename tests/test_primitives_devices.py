@@ -62,6 +62,12 @@ def test_bad_ring_raises(kind, box, words):
         devices.check_ring(kind, box)
 
 
+def test_bad_finger_count_raises(tmp_path):
+    with pytest.raises(ValueError, match="nf"):
+        devices.centroid_pair("bad", "sg13_hv_nmos", 1.0, 1.0, "XABBAX", NETS, "S", "GND",
+                              nf=3, root=tmp_path)
+
+
 def test_bad_input_stops_before_magic(tmp_path):
     with pytest.raises(ValueError):
         devices.centroid_pair("bad", "sg13_hv_nmos", 0.3, 1.0, "XAX", {"A": ("D", "G")},
@@ -74,6 +80,13 @@ def test_bad_input_stops_before_magic(tmp_path):
 def test_centroid_pair_builds(tmp_path):
     gds = devices.centroid_pair("t_pair", "sg13_hv_nmos", 1.0, 1.0, "XABBAX", NETS, "S", "GND",
                                 root=tmp_path)
+    assert gds.stat().st_size > 1000
+
+
+@pytest.mark.magic
+def test_single_finger_row_builds(tmp_path):
+    gds = devices.centroid_pair("t_diode", "sg13_hv_nmos", 0.5, 1.0, "XXAXX", {"A": ("MD", "MD")},
+                                "GND", "GND", nf=1, root=tmp_path)
     assert gds.stat().st_size > 1000
 
 

@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------------
 """Write the xschem schematics of the cells drawn by wb::device_row.
 
-Each unit of a row is one nf 2 device, so the schematic repeats one instance
-for each active unit. Dummies are left out, because LVS drops shorted devices.
+Each unit of a row is one device of one or two fingers, so the schematic
+repeats one instance for each active unit. Dummies are left out, because LVS drops shorted devices.
 The unit counts and sizes here must follow the layout scripts; LVS compares
 them.
 """
@@ -18,21 +18,21 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 
 # ---- rows --------------------------------------------------------------------
-# name: device, finger width (um), length (um), pattern, nets, source, body
+# name: device, finger width (um), length (um), fingers, pattern, nets, source, body
 ROWS = {
-    "prim_pair_a": ("sg13_hv_nmos", 1.0, 1.0, "XABBAX",
+    "prim_pair_a": ("sg13_hv_nmos", 1.0, 1.0, 2, "XABBAX",
                     {"A": ("DA", "GA"), "B": ("DB", "GB")}, "S", "GND"),
-    "prim_pair_b": ("sg13_hv_pmos", 2.0, 0.5, "XABBAABBAX",
+    "prim_pair_b": ("sg13_hv_pmos", 2.0, 0.5, 2, "XABBAABBAX",
                     {"A": ("DA", "GA"), "B": ("DB", "GB")}, "S", "VPB"),
 }
 
 
 def diode_row():
     choice = json.loads((ROOT / "weybridge_cells" / "sizing" / "reference_choice.json").read_text())
-    diode = choice["md"]
+    diode = choice["diode"]
     units = int(diode["units"])
     pattern = "XX" + "A" * units + "XX"
-    return ("sg13_hv_nmos", float(diode["w"]), float(diode["l"]), pattern,
+    return ("sg13_hv_nmos", float(diode["w_um"]), float(diode["l_um"]), 1, pattern,
             {"A": ("MD", "MD")}, "GND", "GND")
 
 
@@ -41,7 +41,7 @@ def number(value):
 
 
 def schematic(name, row):
-    device, width, length, pattern, nets, source, body = row
+    device, width, length, fingers, pattern, nets, source, body = row
     lines = [
         "v {xschem version=3.4.5 file_version=1.2}",
         "G {}",
@@ -62,7 +62,7 @@ def schematic(name, row):
         x = 200 * count
         lines.append(
             f"C {{sg13g2_pr/{device}.sym}} {x} 0 0 0 "
-            f"{{name=M{role}{count} l={number(length)} w={number(2 * width)} ng=2 m=1 "
+            f"{{name=M{role}{count} l={number(length)} w={number(fingers * width)} ng={fingers} m=1 "
             f"model={device} spiceprefix=X}}"
         )
         # the PMOS symbol has its drain at the bottom

@@ -30,21 +30,25 @@ proc wb::via_at {type x y} {
     wb::rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Draw a row of nf 2 units (source in the middle, drains outside) following
-# pattern, for example XABBAX. X is a dummy whose drains, source and gate are
-# tied to the body net. nets maps each device letter to {drain gate}. The
-# sources of every active unit share one Metal1 bus, named source. When source
-# equals body, the bus is joined to the guard ring. A substrate ring (an n-well
-# ring for PMOS) is drawn around the row, and one Metal3 track for each net is drawn above it.
-# Returns a dict of track positions and the ring box.
-proc wb::device_row {device w l pattern nets source body {x0 0} {y0 0}} {
+# Draw a row of units of nf 1 or 2 following pattern, for example XABBAX.
+# For nf 2 the source is in the middle and the drains outside. X is a dummy
+# whose drains, source and gate are tied to the body net. nets maps each
+# device letter to {drain gate}. The sources of every active unit share one
+# Metal1 bus, named source. When source equals body, the bus is joined to the
+# guard ring. A substrate ring (an n-well ring for PMOS) is drawn around the
+# row, and one Metal3 track for each net is drawn above it. Returns a dict of
+# track positions and the ring box.
+proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0}} {
+    if {$nf != 1 && $nf != 2} {
+        error "device_row: nf must be 1 or 2, not $nf"
+    }
     if {![dict exists $::wb::box_offsets $device]} {
         error "device_row: unknown device $device"
     }
     lassign [dict get $::wb::box_offsets $device] beyond gate_below diff_below diff_above
     set pitch_f [expr {$l + $::wb::sd_pitch}]
-    set unit_w  [expr {2 * $pitch_f + 2 * $beyond}]
-    set step    [expr {2 * $pitch_f + 0.30 + $::wb::unit_gap}]
+    set unit_w  [expr {$nf * $pitch_f + 2 * $beyond}]
+    set step    [expr {$nf * $pitch_f + 0.30 + $::wb::unit_gap}]
     set units   [string length $pattern]
 
     # unit placement
@@ -54,11 +58,11 @@ proc wb::device_row {device w l pattern nets source body {x0 0} {y0 0}} {
         set x [expr {$x0 + $index * $step}]
         set name XU$index
         box [wb::snap $x]um [wb::snap $y0]um [wb::snap $x]um [wb::snap $y0]um
-        magic::gencell sg13g2::$device $name w $w l $l nf 2 guard 0 \
+        magic::gencell sg13g2::$device $name w $w l $l nf $nf guard 0 \
             viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
         select cell $name
         lassign [box values] bx1 by1 bx2 by2
-        set measured [expr {($bx2 - $bx1) / 2.0 - $beyond}]
+        set measured [expr {(($bx2 - $bx1) - 2 * $beyond) / $nf}]
         if {abs($measured - $pitch_f) > 0.006} {
             error "device_row: generator pitch $measured differs from $pitch_f"
         }
@@ -116,11 +120,13 @@ proc wb::device_row {device w l pattern nets source body {x0 0} {y0 0}} {
     # source bus
     set active_x1 {}
     set active_x2 {}
+    set source_shift [expr {$nf == 2 ? 0.0 : $pitch_f / 2.0}]
     foreach entry $centres {
         lassign $entry role cx
         if {$role eq "X"} continue
-        if {$active_x1 eq ""} { set active_x1 [expr {$cx - 0.13}] }
-        set active_x2 [expr {$cx + 0.13}]
+        set sx [expr {$cx + $source_shift}]
+        if {$active_x1 eq ""} { set active_x1 [expr {$sx - 0.13}] }
+        set active_x2 [expr {$sx + 0.13}]
     }
     if {$source eq $body} {
         set ring_x1 [lindex $ring 0]
@@ -133,33 +139,43 @@ proc wb::device_row {device w l pattern nets source body {x0 0} {y0 0}} {
     # unit wiring
     set hs [expr {$::wb::strap_width / 2.0}]
     set v  $::wb::via_size
+    set hv [expr {$v / 2.0}]
     foreach entry $centres {
         lassign $entry role cx
-        set xl [expr {$cx - $pitch_f}]
-        set xr [expr {$cx + $pitch_f}]
+        if {$nf == 2} {
+            set drains [list [expr {$cx - $pitch_f}] [expr {$cx + $pitch_f}]]
+            set sx $cx
+            set pads [list [expr {$cx - $pitch_f / 2.0}] [expr {$cx + $pitch_f / 2.0}]]
+        } else {
+            set drains [list [expr {$cx - $pitch_f / 2.0}]]
+            set sx [expr {$cx + $pitch_f / 2.0}]
+            set pads [list $cx]
+        }
+        set xl [lindex $drains 0]
 
-        # gate bridge over both gate contacts
+        # gate bridge over the gate contacts
         set pad [expr {$l / 2.0 - $::wb::pad_half_less}]
-        wb::rect metal1 [expr {$cx - $pitch_f / 2.0 - $pad}] [expr {$gate_y - $::wb::pad_half_height}] \
-            [expr {$cx + $pitch_f / 2.0 + $pad}] [expr {$gate_y + $::wb::pad_half_height}]
+        wb::rect metal1 [expr {[lindex $pads 0] - $pad}] [expr {$gate_y - $::wb::pad_half_height}] \
+            [expr {[lindex $pads end] + $pad}] [expr {$gate_y + $::wb::pad_half_height}]
 
         # drains joined on a Metal2 strap
-        wb::via_at via1 $xl $diff_mid
-        wb::via_at via1 $xr $diff_mid
-        wb::rect metal2 [expr {$xl - $v / 2.0}] [expr {$diff_mid - $hs}] \
-            [expr {$xr + $v / 2.0}] [expr {$diff_mid + $hs}]
-
+        set strap_x1 [expr {$xl - $hv}]
+        set strap_x2 [expr {[lindex $drains end] + $hv}]
+        foreach x $drains {
+            wb::via_at via1 $x $diff_mid
+        }
         if {$role eq "X"} {
             set drain_net $body
             set gate_net  $body
-            wb::via_at via1 $cx $diff_mid
+            wb::via_at via1 $sx $diff_mid
+            if {$sx > [lindex $drains end]} { set strap_x2 [expr {$sx + $hv}] }
         } else {
             lassign [dict get $nets $role] drain_net gate_net
-            wb::rect metal1 [expr {$cx - 0.13}] $bus_y1 [expr {$cx + 0.13}] [expr {$diff_bot + 0.14}]
+            wb::rect metal1 [expr {$sx - 0.13}] $bus_y1 [expr {$sx + 0.13}] [expr {$diff_bot + 0.14}]
         }
+        wb::rect metal2 $strap_x1 [expr {$diff_mid - $hs}] $strap_x2 [expr {$diff_mid + $hs}]
 
         # risers to the tracks
-        set hv [expr {$v / 2.0}]
         set gy [dict get $track_y $gate_net]
         set dy [dict get $track_y $drain_net]
         set gate_via [expr {$gate_y + 0.05}]

@@ -97,16 +97,18 @@ def _prelude(names):
     return "".join(f"source $::env(WB_PRIMITIVES)/{name}.tcl\n" for name in names)
 
 
-def centroid_pair(cell, device, w, l, pattern, nets, source, body, root=ROOT):
+def centroid_pair(cell, device, w, l, pattern, nets, source, body, nf=2, root=ROOT):
     """Draw a common-centroid row of devices and write build/gds/CELL.gds."""
     w, l = check_device(device, w, l)
+    if nf not in (1, 2):
+        raise ValueError(f"nf must be 1 or 2, not {nf!r}")
     check_pattern(pattern, nets, centroid=True)
     for name in (source, body):
         if not isinstance(name, str) or not name:
             raise ValueError("source and body need net names")
     script = _prelude(["common", "guard_ring", "centroid"]) + f"""
 wb::start {cell}
-set row [wb::device_row {device} {w} {l} {pattern} {{{_tcl_dict(nets)}}} {source} {body}]
+set row [wb::device_row {device} {w} {l} {nf} {pattern} {{{_tcl_dict(nets)}}} {source} {body}]
 wb::row_pins $row {source} {body}
 wb::finish {cell}
 """
