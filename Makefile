@@ -33,6 +33,8 @@ check-layout:
 # ---- analysis ----------------------------------------------------------------
 sizing:
 	$(PYTHON) -m weybridge_cells.sizing.reference
+	$(PYTHON) -m weybridge_cells.sizing.plans
+	$(MAKE) schematics
 
 # ---- tests -------------------------------------------------------------------
 test:

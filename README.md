@@ -57,7 +57,7 @@ The Makefile targets are listed below.
 | `schematics` | types out the generated schematics again |
 | `signoff` | `layout`, `netlists`, then `signoff run signoff/eoc.toml` |
 | `check-layout` | the project's own layout check on the built GDS files (run after `layout`) |
-| `sizing` | the reference sizing study, which rewrites `doc/reference_sizing.rst` |
+| `sizing` | the reference sizing study, which rewrites `doc/reference_sizing.rst`, the choice in `weybridge_cells/sizing/reference_choice.json`, the layout plans and the generated schematics |
 | `test` | the pytest suite |
 
 ## 4 Primitives
@@ -75,3 +75,19 @@ arguments and raise `ValueError` before Magic runs.
 Each primitive is also built at two parameter points as a cell of its own
 (`prim_pair_a`, `prim_pair_b`, `prim_ladder_a`, `prim_ladder_b`), which
 `signoff` checks with the product cells.
+
+## 5 Reference sizing
+
+The reference core was sized by `make sizing` with an ideal amplifier and the
+kit's models (`doc/reference_sizing.rst`). The chosen core is listed below.
+
+| part | choice |
+|---|---|
+| gain G | 189/72 = 2.625, the tap ratio of the string |
+| R | 13 rppd units of 0.5 × 76.31 µm and one rhigh unit of 0.5 × 5.98 µm in series |
+| MD | one sg13_hv_nmos of W/L = 0.5/1 µm, with two dummies at each side |
+| string | 189 rhigh units of 0.5 × 4.9 µm, feedback tap 72, trim taps 118 to 181 |
+
+The estimated worst drift is 0.622 % at the lock corners. At the crossings
+ss with bcs passives and ff with wcs passives it is 1.395 % and 1.448 %, past the
+1.0 % row, and those cases stand in `signoff/pending`.
