@@ -94,3 +94,52 @@ def test_single_finger_row_builds(tmp_path):
 def test_guard_ring_builds(tmp_path):
     gds = devices.guard_ring("t_ring", "n", (0, 0, 4, 3), root=tmp_path)
     assert gds.stat().st_size > 200
+
+
+# ---- mirror ------------------------------------------------------------------
+@pytest.mark.parametrize("reference, output, words", [
+    (0, 2, "reference"),
+    (1, 0, "output"),
+    (1, 2.5, "output"),
+    (True, 2, "reference"),
+])
+def test_bad_mirror_counts_raise(tmp_path, reference, output, words):
+    with pytest.raises(ValueError, match=words):
+        devices.centroid_mirror("bad", "sg13_hv_nmos", 1.0, 1.0, reference, output, root=tmp_path)
+    assert not (tmp_path / "build").exists()
+
+
+def test_mirror_nets_must_differ(tmp_path):
+    with pytest.raises(ValueError, match="distinct"):
+        devices.centroid_mirror("bad", "sg13_hv_nmos", 1.0, 1.0, 1, 2, gate="G", out="G",
+                                root=tmp_path)
+
+
+@pytest.mark.magic
+def test_mirror_patterns_are_centred(tmp_path):
+    from weybridge_cells import magic
+
+    counts = [(1, 1), (1, 2), (1, 3), (2, 3), (1, 8), (3, 5), (2, 1)]
+    script = tmp_path / "patterns.tcl"
+    script.write_text(
+        "source $::env(WB_PRIMITIVES)/common.tcl\n"
+        "source $::env(WB_PRIMITIVES)/mirror.tcl\n"
+        + "".join(f"puts \"PAT {a} {b} [wb::mirror_pattern {a} {b}]\"\n" for a, b in counts))
+    output = magic.run_script(script, tmp_path, root=tmp_path)
+    patterns = {}
+    for line in output.splitlines():
+        if line.startswith("PAT "):
+            _, a, b, pattern = line.split()
+            patterns[(int(a), int(b))] = pattern
+    assert set(patterns) == set(counts)
+    for (a, b), pattern in patterns.items():
+        letters = devices.check_pattern(pattern, {"A": ("G", "G"), "B": ("OUT", "G")})
+        assert letters == ["A", "B"]
+        ratio = pattern.count("B") / pattern.count("A")
+        assert ratio == pytest.approx(b / a), pattern
+
+
+@pytest.mark.magic
+def test_mirror_builds(tmp_path):
+    gds = devices.centroid_mirror("t_mirror", "sg13_hv_nmos", 1.0, 1.0, 1, 2, root=tmp_path)
+    assert gds.stat().st_size > 1000

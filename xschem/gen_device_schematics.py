@@ -24,6 +24,10 @@ ROWS = {
                     {"A": ("DA", "GA"), "B": ("DB", "GB")}, "S", "GND"),
     "prim_pair_b": ("sg13_hv_pmos", 2.0, 0.5, 2, "XABBAABBAX",
                     {"A": ("DA", "GA"), "B": ("DB", "GB")}, "S", "VPB"),
+    "prim_mirror_a": ("sg13_hv_nmos", 1.0, 1.0, 2, "XBABX",
+                      {"A": ("G", "G"), "B": ("OUT", "G")}, "S", "GND"),
+    "prim_mirror_b": ("sg13_hv_pmos", 0.5, 2.0, 1, "XBBBAABBBX",
+                      {"A": ("G", "G"), "B": ("OUT", "G")}, "VPB", "VPB"),
 }
 
 

@@ -115,6 +115,31 @@ wb::finish {cell}
     return _run(cell, script, root)
 
 
+def centroid_mirror(cell, device, w, l, reference, output, gate="G", out="OUT", source="S",
+                    body="GND", nf=2, root=ROOT):
+    """Draw a 1:N common-centroid mirror and write build/gds/CELL.gds."""
+    w, l = check_device(device, w, l)
+    if nf not in (1, 2):
+        raise ValueError(f"nf must be 1 or 2, not {nf!r}")
+    for what, count in (("reference", reference), ("output", output)):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"{what} unit count must be a whole number of at least 1, not {count!r}")
+    names = [gate, out, source, body]
+    if not all(isinstance(n, str) and n for n in names):
+        raise ValueError("gate, out, source and body need net names")
+    if len({gate, out, source}) != 3 or body in (gate, out):
+        raise ValueError("gate, out and source must be distinct nets, and body apart from gate and out")
+    script = _prelude(["common", "guard_ring", "centroid", "mirror"]) + f"""
+wb::start {cell}
+set row [wb::centroid_mirror {device} {w} {l} {nf} {reference} {output} {gate} {out} {source} {body}]
+wb::row_pins $row {source} {body}
+wb::match mirror {{*}}[dict get $row ring]
+puts "WB_PATTERN [dict get $row pattern]"
+wb::finish {cell}
+"""
+    return _run(cell, script, root)
+
+
 def guard_ring(cell, kind, box, hv=True, net="SUB", root=ROOT):
     """Draw a guard ring alone around box (um) and write build/gds/CELL.gds."""
     x1, y1, x2, y2 = check_ring(kind, box)
