@@ -2,9 +2,8 @@
 # devices.py        Python entry points of the MOS and ring primitives
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
 
-from .. import ROOT, magic
+from .. import ROOT, layout
 
 # ---- kit limits --------------------------------------------------------------
 # Least length from the kit's Magic generator, least width from the models.
@@ -154,9 +153,4 @@ wb::finish {cell}
 
 
 def _run(cell, script, root):
-    gds = Path(root) / "build" / "gds" / f"{cell}.gds"
-    gds.unlink(missing_ok=True)
-    magic.run_text(script, Path(root) / "build" / "magic" / cell, root=root)
-    if not gds.is_file():
-        raise magic.MagicError(f"no GDS written for {cell}")
-    return gds
+    return layout.draw_text(cell, script, root)

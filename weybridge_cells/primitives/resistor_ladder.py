@@ -3,10 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import re
-from pathlib import Path
 
-from .. import ROOT, magic
-from . import gds_post, markers
+from .. import ROOT, layout
 
 # ---- kit limits --------------------------------------------------------------
 # Least width and length from the kit's Magic generator defaults
@@ -96,11 +94,4 @@ wb::resistor_ladder R {material} {units} {width:g} {length:g} {dummies} {{{tap_l
     -top {top} -bottom {bottom} -sub {sub}
 wb::finish {cell}
 """
-    gds = Path(root) / "build" / "gds" / f"{cell}.gds"
-    gds.unlink(missing_ok=True)
-    magic.run_text(script, Path(root) / "build" / "magic" / cell, root=root)
-    if not gds.is_file():
-        raise magic.MagicError(f"no GDS written for {cell}")
-    gds_post.finish(gds)
-    markers.add(gds)
-    return gds
+    return layout.draw_text(cell, script, root)
