@@ -9,8 +9,9 @@ Design review of the plan
 1 Findings
 ==========
 
-The plan of the end-of-charge controller was reviewed before design work
-started. Each finding below gives the failing case, the fix, and the test or run
+The findings DR-1 to DR-10 below were raised against the plan of the
+end-of-charge controller before design work started, and the plan was changed
+to meet them. Each finding gives the failing case, the fix, and the test or run
 that must show it. The column "exists" says whether that test is in the
 repository now. A test that does not exist yet has a row in
 ``signoff/pending``.
