@@ -28,6 +28,10 @@ ROWS = {
                       {"A": ("G", "G"), "B": ("OUT", "G")}, "S", "GND"),
     "prim_mirror_b": ("sg13_hv_pmos", 0.5, 2.0, 1, "XBBBAABBBX",
                       {"A": ("G", "G"), "B": ("OUT", "G")}, "VPB", "VPB"),
+    "prim_rows_a": [("sg13_hv_nmos", 1.0, 1.0, 2, "XABBAX",
+                     {"A": ("DA", "GA"), "B": ("DB", "GB")}, "TAIL", "GND"),
+                    ("sg13_hv_pmos", 1.0, 1.0, 2, "XAABBX",
+                     {"A": ("DA", "DA"), "B": ("DB", "DA")}, "VDD", "VDD")],
 }
 
 
@@ -44,8 +48,10 @@ def number(value):
     return f"{value:g}u"
 
 
-def schematic(name, row):
-    device, width, length, fingers, pattern, nets, source, body = row
+def schematic(name, rows):
+    """One schematic of a row, or of several rows joined by net name."""
+    if isinstance(rows, tuple):
+        rows = [rows]
     lines = [
         "v {xschem version=3.4.5 file_version=1.2}",
         "G {}",
@@ -58,6 +64,26 @@ def schematic(name, row):
 
     # units
     count = 0
+    ports = []
+    for row_index, row in enumerate(rows):
+        count = _units(lines, row, 400 * row_index, count)
+        device, width, length, fingers, pattern, nets, source, body = row
+        for drain, gate in nets.values():
+            for net in (drain, gate):
+                if net not in ports:
+                    ports.append(net)
+        for net in (source, body):
+            if net not in ports:
+                ports.append(net)
+
+    # ports
+    for index, net in enumerate(ports):
+        lines.append(f"C {{devices/iopin.sym}} -200 {-100 + 40 * index} 0 0 {{name=p{index} lab={net}}}")
+    return "\n".join(lines) + "\n"
+
+
+def _units(lines, row, y, count):
+    device, width, length, fingers, pattern, nets, source, body = row
     for index, role in enumerate(pattern):
         if role == "X":
             continue
@@ -65,7 +91,7 @@ def schematic(name, row):
         count += 1
         x = 200 * count
         lines.append(
-            f"C {{sg13g2_pr/{device}.sym}} {x} 0 0 0 "
+            f"C {{sg13g2_pr/{device}.sym}} {x} {y} 0 0 "
             f"{{name=M{role}{count} l={number(length)} w={number(fingers * width)} ng={fingers} m=1 "
             f"model={device} spiceprefix=X}}"
         )
@@ -73,21 +99,9 @@ def schematic(name, row):
         top = -30 if device.endswith("nmos") else 30
         for pin, dx, dy, net in (("d", 20, top, drain), ("g", -20, 0, gate),
                                  ("s", 20, -top, source), ("b", 20, 0, body)):
-            lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {dy} 0 0 "
+            lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 0 "
                          f"{{name=l{pin}{count} sig_type=std_logic lab={net}}}")
-
-    # ports
-    ports = []
-    for drain, gate in nets.values():
-        for net in (drain, gate):
-            if net not in ports:
-                ports.append(net)
-    for net in (source, body):
-        if net not in ports:
-            ports.append(net)
-    for index, net in enumerate(ports):
-        lines.append(f"C {{devices/iopin.sym}} -200 {-100 + 40 * index} 0 0 {{name=p{index} lab={net}}}")
-    return "\n".join(lines) + "\n"
+    return count
 
 
 def main():

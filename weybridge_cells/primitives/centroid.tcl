@@ -11,6 +11,11 @@ set wb::track_pitch     0.70
 set wb::bus_width       0.30
 set wb::bus_gap         0.40
 set wb::ring_margin     0.60
+set wb::riser_margin    1.00
+set wb::riser_offset    0.50
+set wb::column_pitch    0.80
+set wb::row_count       0
+set wb::column_least    0.60
 
 # Geometry of the kit's generator with nf 2, no vias and gate contacts on top
 # only, measured from its output. The finger pitch is l + 0.38. The cell box
@@ -36,9 +41,10 @@ proc wb::via_at {type x y} {
 # device letter to {drain gate}. The sources of every active unit share one
 # Metal1 bus, named source. When source equals body, the bus is joined to the
 # guard ring. A substrate ring (an n-well ring for PMOS) is drawn around the
-# row, and one Metal3 track for each net is drawn above it. Returns a dict of
-# track positions and the ring box.
-proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0}} {
+# row, and one Metal3 track for each net is drawn above it. With source_track
+# the source bus also rises to a track of its own at the right end of the row.
+# Returns a dict of track positions and the ring box.
+proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {source_track 0}} {
     if {$nf != 1 && $nf != 2} {
         error "device_row: nf must be 1 or 2, not $nf"
     }
@@ -52,11 +58,12 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0}} {
     set units   [string length $pattern]
 
     # unit placement
+    incr ::wb::row_count
     set centres {}
     set index 0
     foreach role [split $pattern ""] {
         set x [expr {$x0 + $index * $step}]
-        set name XU$index
+        set name XR${::wb::row_count}U$index
         box [wb::snap $x]um [wb::snap $y0]um [wb::snap $x]um [wb::snap $y0]um
         magic::gencell sg13g2::$device $name w $w l $l nf $nf guard 0 \
             viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
@@ -87,6 +94,10 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0}} {
             if {[lsearch -exact $tracks $net] < 0} { lappend tracks $net }
         }
     }
+    set source_track [expr {$source_track && $source ne $body}]
+    if {$source_track && [lsearch -exact $tracks $source] < 0} {
+        lappend tracks $source
+    }
     if {[string first X $pattern] >= 0 && [lsearch -exact $tracks $body] < 0} {
         lappend tracks $body
     }
@@ -97,6 +108,7 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0}} {
     set bus_y2 [expr {$by1 - $::wb::bus_gap}]
     set bus_y1 [expr {$bus_y2 - $::wb::bus_width}]
     set m $::wb::ring_margin
+    if {$source_track} { set m [expr {max($m, $::wb::riser_margin)}] }
     set kind [expr {[string match *pmos* $device] ? "n" : "p"}]
     set ring [wb::guard_ring $kind [expr {$row_x1 - $m}] [expr {$bus_y1 - $m}] \
                   [expr {$row_x2 + $m}] [expr {$by2 + $m}]]
@@ -132,6 +144,15 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0}} {
         set ring_x1 [lindex $ring 0]
         set ring_x2 [lindex $ring 2]
         wb::rect metal1 [expr {$ring_x1 + 0.02}] $bus_y1 [expr {$ring_x2 - 0.02}] $bus_y2
+    } elseif {$source_track} {
+        set riser_x [expr {$row_x2 + $::wb::riser_offset}]
+        set bus_mid [expr {($bus_y1 + $bus_y2) / 2.0}]
+        set sy [dict get $track_y $source]
+        set hv [expr {$::wb::via_size / 2.0}]
+        wb::rect metal1 $active_x1 $bus_y1 [expr {$riser_x + $hv}] $bus_y2
+        wb::via_at via1 $riser_x $bus_mid
+        wb::rect metal2 [expr {$riser_x - $hv}] [expr {$bus_mid - $hv}] [expr {$riser_x + $hv}] [expr {$sy + $hv}]
+        wb::via_at via2 $riser_x $sy
     } else {
         wb::rect metal1 $active_x1 $bus_y1 $active_x2 $bus_y2
     }
@@ -186,18 +207,18 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0}} {
         wb::via_at via2 $xl $dy
     }
 
-    # body track down to the ring
+    # body track down to the ring, rising on Metal2 so that tracks extended
+    # to the left can cross it
     if {[dict exists $track_y $body]} {
         set by [dict get $track_y $body]
         set rx [expr {[lindex $ring 0] + $::wb::ring_width / 2.0}]
         set ry [expr {$ring_top - $::wb::ring_width / 2.0}]
         set hv [expr {$v / 2.0}]
         wb::rect metal3 [expr {$rx - $hv}] [expr {$by - $ht}] $track_x1 [expr {$by + $ht}]
-        wb::rect metal3 [expr {$rx - $hv}] [expr {$ry + 0.2 - $hv}] [expr {$rx + $hv}] [expr {$by + $ht}]
-        wb::via_at via2 $rx [expr {$ry + 0.2}]
         wb::via_at via1 $rx [expr {$ry + 0.2}]
-        wb::rect metal2 [expr {$rx - $hv}] [expr {$ry + 0.2 - $hv}] [expr {$rx + $hv}] [expr {$ry + 0.2 + 3 * $hv}]
         wb::rect metal1 [expr {$rx - $hv}] [expr {$ry - $hv}] [expr {$rx + $hv}] [expr {$ry + 0.2 + $hv}]
+        wb::rect metal2 [expr {$rx - $hv}] [expr {$ry + 0.2 - $hv}] [expr {$rx + $hv}] [expr {$by + $hv}]
+        wb::via_at via2 $rx $by
     }
 
     return [dict create tracks $track_y track_x1 $track_x1 track_x2 $track_x2 ring $ring \
@@ -216,4 +237,35 @@ proc wb::row_pins {row source body} {
     }
     lassign [dict get $row ring] x1 y1 x2 y2
     wb::pin $body metal1 $x1 $y1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}]
+}
+
+# Join the tracks of several rows that carry the same net. Each net in nets
+# gets a Metal4 column left of the rows, from x_left leftwards, and the tracks
+# of that net are extended to it and dropped on with Via3. Returns a dict of
+# column x for each net.
+proc wb::join_rows {rows nets x_left} {
+    set hv [expr {$::wb::via_size / 2.0}]
+    set ht [expr {$::wb::track_width / 2.0}]
+    set columns {}
+    set x $x_left
+    foreach net $nets {
+        set ys {}
+        foreach row $rows {
+            if {![dict exists $row tracks $net]} continue
+            set ty [dict get $row tracks $net]
+            wb::rect metal3 [expr {$x - $hv}] [expr {$ty - $ht}] [dict get $row track_x1] [expr {$ty + $ht}]
+            wb::via_at via3 $x $ty
+            lappend ys $ty
+        }
+        if {[llength $ys] < 1} {
+            error "join_rows: no row carries net $net"
+        }
+        set ys [lsort -real $ys]
+        set y1 [expr {[lindex $ys 0] - $hv}]
+        set y2 [expr {max([lindex $ys end] + $hv, $y1 + $::wb::column_least)}]
+        wb::rect metal4 [expr {$x - $hv}] $y1 [expr {$x + $hv}] $y2
+        dict set columns $net $x
+        set x [expr {$x - $::wb::column_pitch}]
+    }
+    return $columns
 }

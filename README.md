@@ -71,11 +71,12 @@ arguments and raise `ValueError` before Magic runs.
 | `guard_ring` | `wb::guard_ring` | a substrate (p) or n-well (n) tap ring with contacts and a Metal1 ring around a box |
 | `centroid_pair` | `wb::device_row` | a row of nf 2 units in a common-centroid pattern, dummies tied to the body, Metal3 tracks, guard ring |
 | `centroid_mirror` | `wb::centroid_mirror` | a 1:N mirror as a common-centroid row, reference diode connected, with dummies and guard ring |
+| rows joined by net | `wb::join_rows` | Metal4 columns left of stacked rows, joining their Metal3 tracks of one net; a row may raise its source bus to a track |
 | `resistor_ladder` | `wb::resistor_ladder` | a string of equal rhigh or rppd units with dummies and named Metal1 taps |
 
 Each primitive is also built at two parameter points as a cell of its own
 (`prim_pair_a`, `prim_pair_b`, `prim_mirror_a`, `prim_mirror_b`,
-`prim_ladder_a`, `prim_ladder_b`), which
+`prim_rows_a`, `prim_ladder_a`, `prim_ladder_b`), which
 `signoff` checks with the product cells.
 
 ## 5 Reference sizing
