@@ -4,7 +4,7 @@
 
 PYTHON      ?= python3
 PRODUCT     := ref_diode ref_resistor ladder_string
-PRIMITIVES  := prim_pair_a prim_pair_b prim_mirror_a prim_mirror_b prim_rows_a prim_ladder_a prim_ladder_b
+PRIMITIVES  := prim_pair_a prim_pair_b prim_mirror_a prim_mirror_b prim_rows_a prim_ladder_a prim_ladder_b prim_cap_a prim_cap_b
 CELLS       := $(PRODUCT) $(PRIMITIVES)
 GENERATED   := xschem/gen_device_schematics.py xschem/gen_resistor_schematics.py
 

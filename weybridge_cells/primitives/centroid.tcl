@@ -242,7 +242,7 @@ proc wb::row_pins {row source body} {
 # Join the tracks of several rows that carry the same net. Each net in nets
 # gets a Metal4 column left of the rows, from x_left leftwards, and the tracks
 # of that net are extended to it and dropped on with Via3. Returns a dict of
-# column x for each net.
+# {x y1 y2} for each net's column.
 proc wb::join_rows {rows nets x_left} {
     set hv [expr {$::wb::via_size / 2.0}]
     set ht [expr {$::wb::track_width / 2.0}]
@@ -264,8 +264,22 @@ proc wb::join_rows {rows nets x_left} {
         set y1 [expr {[lindex $ys 0] - $hv}]
         set y2 [expr {max([lindex $ys end] + $hv, $y1 + $::wb::column_least)}]
         wb::rect metal4 [expr {$x - $hv}] $y1 [expr {$x + $hv}] $y2
-        dict set columns $net $x
+        dict set columns $net [list $x $y1 $y2]
         set x [expr {$x - $::wb::column_pitch}]
     }
     return $columns
+}
+
+# Bring a Metal3 point at x y over to the column of net, which is extended
+# up or down to reach it.
+proc wb::tap_column {columns net x y} {
+    if {![dict exists $columns $net]} {
+        error "tap_column: no column for net $net"
+    }
+    lassign [dict get $columns $net] cx y1 y2
+    set hv [expr {$::wb::via_size / 2.0}]
+    set ht [expr {$::wb::track_width / 2.0}]
+    wb::rect metal3 [expr {min($x, $cx) - $hv}] [expr {$y - $ht}] [expr {max($x, $cx) + $hv}] [expr {$y + $ht}]
+    wb::via_at via3 $cx $y
+    wb::rect metal4 [expr {$cx - $hv}] [expr {min($y - $hv, $y1)}] [expr {$cx + $hv}] [expr {max($y + $hv, $y2)}]
 }

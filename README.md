@@ -72,11 +72,12 @@ arguments and raise `ValueError` before Magic runs.
 | `centroid_pair` | `wb::device_row` | a row of nf 2 units in a common-centroid pattern, dummies tied to the body, Metal3 tracks, guard ring |
 | `centroid_mirror` | `wb::centroid_mirror` | a 1:N mirror as a common-centroid row, reference diode connected, with dummies and guard ring |
 | rows joined by net | `wb::join_rows` | Metal4 columns left of stacked rows, joining their Metal3 tracks of one net; a row may raise its source bus to a track |
+| `mim_cap` | `wb::mim_cap` | a cap_cmim with its bottom plate on a Metal5 tab and its top plate on TopMetal1, both brought down to Metal3 pads |
 | `resistor_ladder` | `wb::resistor_ladder` | a string of equal rhigh or rppd units with dummies and named Metal1 taps |
 
 Each primitive is also built at two parameter points as a cell of its own
 (`prim_pair_a`, `prim_pair_b`, `prim_mirror_a`, `prim_mirror_b`,
-`prim_rows_a`, `prim_ladder_a`, `prim_ladder_b`), which
+`prim_rows_a`, `prim_ladder_a`, `prim_ladder_b`, `prim_cap_a`, `prim_cap_b`), which
 `signoff` checks with the product cells.
 
 ## 5 Reference sizing
