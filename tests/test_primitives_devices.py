@@ -143,3 +143,27 @@ def test_mirror_patterns_are_centred(tmp_path):
 def test_mirror_builds(tmp_path):
     gds = devices.centroid_mirror("t_mirror", "sg13_hv_nmos", 1.0, 1.0, 1, 2, root=tmp_path)
     assert gds.stat().st_size > 1000
+
+
+# ---- capacitor ---------------------------------------------------------------
+@pytest.mark.parametrize("w, l, words", [
+    (1.995, 5.0, "outside"),
+    (5.0, 30.005, "outside"),
+    (5.0, 5.0001, "grid"),
+    ("5", 5.0, "number"),
+])
+def test_bad_cap_raises(tmp_path, w, l, words):
+    with pytest.raises(ValueError, match=words):
+        devices.mim_cap("bad", w, l, root=tmp_path)
+    assert not (tmp_path / "build").exists()
+
+
+def test_cap_plates_must_differ(tmp_path):
+    with pytest.raises(ValueError, match="distinct"):
+        devices.mim_cap("bad", 5.0, 5.0, top="A", bottom="A", root=tmp_path)
+
+
+@pytest.mark.magic
+def test_cap_builds(tmp_path):
+    gds = devices.mim_cap("t_cap", 2.0, 30.0, root=tmp_path)
+    assert gds.stat().st_size > 500

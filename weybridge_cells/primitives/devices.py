@@ -139,6 +139,37 @@ wb::finish {cell}
     return _run(cell, script, root)
 
 
+CAP_RANGE = (2.0, 30.0)
+
+
+def check_cap(w, l):
+    w = _number(w, "capacitor width")
+    l = _number(l, "capacitor length")
+    for what, value in (("width", w), ("length", l)):
+        if not CAP_RANGE[0] <= value <= CAP_RANGE[1]:
+            raise ValueError(f"cap_cmim {what} {value} um is outside the generator's "
+                             f"{CAP_RANGE[0]} to {CAP_RANGE[1]} um")
+        _on_grid(value, f"capacitor {what}")
+    return w, l
+
+
+def mim_cap(cell, w, l, top="PLUS", bottom="MINUS", root=ROOT):
+    """Draw a MIM capacitor with both plates on Metal3 pads and write its GDS."""
+    w, l = check_cap(w, l)
+    if not all(isinstance(n, str) and n for n in (top, bottom)) or top == bottom:
+        raise ValueError("the plates need two distinct net names")
+    script = _prelude(["common", "capacitor"]) + f"""
+wb::start {cell}
+set cap [wb::mim_cap XC1 {w} {l} 0 0]
+foreach {{plate name}} {{top {top} bottom {bottom}}} {{
+    lassign [dict get $cap $plate] x y
+    wb::pin $name metal3 [expr {{$x - 0.3}}] [expr {{$y - 0.3}}] [expr {{$x + 0.3}}] [expr {{$y + 0.3}}]
+}}
+wb::finish {cell}
+"""
+    return _run(cell, script, root)
+
+
 def guard_ring(cell, kind, box, hv=True, net="SUB", root=ROOT):
     """Draw a guard ring alone around box (um) and write build/gds/CELL.gds."""
     x1, y1, x2, y2 = check_ring(kind, box)
