@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------------------
 
 PYTHON      ?= python3
-PRODUCT     := ref_diode ref_resistor ladder_string
+PRODUCT     := ref_diode ref_resistor ladder_string ref_startup ref_amp
+SCHEMATIC   := ref_core
 PRIMITIVES  := prim_pair_a prim_pair_b prim_mirror_a prim_mirror_b prim_rows_a prim_ladder_a prim_ladder_b prim_cap_a prim_cap_b
 CELLS       := $(PRODUCT) $(PRIMITIVES)
-GENERATED   := xschem/gen_device_schematics.py xschem/gen_resistor_schematics.py
+GENERATED   := xschem/gen_device_schematics.py xschem/gen_resistor_schematics.py \
+               xschem/gen_symbols.py
 
 .PHONY: all layout netlists schematics signoff test check-layout sizing clean
 
@@ -19,9 +21,10 @@ layout:
 # ---- schematics and netlists -------------------------------------------------
 schematics:
 	for script in $(GENERATED); do $(PYTHON) $$script || exit 1; done
+	$(PYTHON) -m weybridge_cells.sizing.core_schematics
 
 netlists:
-	$(PYTHON) -m weybridge_cells.netlist $(CELLS)
+	$(PYTHON) -m weybridge_cells.netlist $(CELLS) $(SCHEMATIC)
 
 # ---- sign-off ----------------------------------------------------------------
 signoff: layout netlists

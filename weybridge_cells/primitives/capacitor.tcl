@@ -7,6 +7,7 @@ set wb::cap_tab_gap     2.50
 set wb::cap_top_width   1.64
 set wb::cap_via5        0.62
 set wb::cap_pad         0.60
+set wb::cap_top_offset  2.00
 
 # Stack of vias from Metal5 down to a Metal3 pad at x y.
 proc wb::via_stack_m5_m3 {x y} {
@@ -36,13 +37,15 @@ proc wb::mim_cap {name w l x y} {
     wb::rect metal5 $bx2 [expr {$ym - $half}] $bx [expr {$ym + $half}]
     wb::via_stack_m5_m3 $bx $ym
 
-    # top plate on TopMetal1
+    # top plate on TopMetal1, dropped at another height than the bottom tab
+    # so that Metal3 lines from both pads can run to the right
     set tx [expr {$bx1 - $gap}]
+    set ty [expr {$ym + min($::wb::cap_top_offset, ($by2 - $by1) / 2.0 - $::wb::cap_top_width)}]
     set xc [expr {($bx1 + $bx2) / 2.0}]
-    wb::rect metal6 [expr {$tx - $half}] [expr {$ym - $half}] $xc [expr {$ym + $half}]
+    wb::rect metal6 [expr {$tx - $half}] [expr {$ty - $half}] $xc [expr {$ty + $half}]
     set v [expr {$::wb::cap_via5 / 2.0}]
-    wb::rect metal5 [expr {$tx - $half}] [expr {$ym - $half}] [expr {$tx + $half}] [expr {$ym + $half}]
-    wb::rect via5 [expr {$tx - $v}] [expr {$ym - $v}] [expr {$tx + $v}] [expr {$ym + $v}]
-    wb::via_stack_m5_m3 $tx $ym
-    return [dict create top [list $tx $ym] bottom [list $bx $ym] box [list $bx1 $by1 $bx2 $by2]]
+    wb::rect metal5 [expr {$tx - $half}] [expr {$ty - $half}] [expr {$tx + $half}] [expr {$ty + $half}]
+    wb::rect via5 [expr {$tx - $v}] [expr {$ty - $v}] [expr {$tx + $v}] [expr {$ty + $v}]
+    wb::via_stack_m5_m3 $tx $ty
+    return [dict create top [list $tx $ty] bottom [list $bx $ym] box [list $bx1 $by1 $bx2 $by2]]
 }

@@ -43,11 +43,17 @@ proc wb::via_at {type x y} {
 # guard ring. A substrate ring (an n-well ring for PMOS) is drawn around the
 # row, and one Metal3 track for each net is drawn above it. With source_track
 # the source bus also rises to a track of its own at the right end of the row.
+# With stack, the active units (nf 1, one letter) are joined in series from
+# source at the left to the letter's drain at the right, with one gate.
 # Returns a dict of track positions and the ring box.
-proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {source_track 0}} {
+proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {source_track 0} {stack 0}} {
     if {$nf != 1 && $nf != 2} {
         error "device_row: nf must be 1 or 2, not $nf"
     }
+    if {$stack && ($nf != 1 || [llength [lsort -unique [split [string map {X {}} $pattern] {}]]] != 1)} {
+        error "device_row: a stack needs nf 1 and one device letter"
+    }
+    if {$stack} { set source_track 1 }
     if {![dict exists $::wb::box_offsets $device]} {
         error "device_row: unknown device $device"
     }
@@ -140,7 +146,9 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {sourc
         if {$active_x1 eq ""} { set active_x1 [expr {$sx - 0.13}] }
         set active_x2 [expr {$sx + 0.13}]
     }
-    if {$source eq $body} {
+    if {$stack} {
+        # the stack's ends rise from its outer contacts below
+    } elseif {$source eq $body} {
         set ring_x1 [lindex $ring 0]
         set ring_x2 [lindex $ring 2]
         wb::rect metal1 [expr {$ring_x1 + 0.02}] $bus_y1 [expr {$ring_x2 - 0.02}] $bus_y2
@@ -161,8 +169,14 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {sourc
     set hs [expr {$::wb::strap_width / 2.0}]
     set v  $::wb::via_size
     set hv [expr {$v / 2.0}]
+    set pad [expr {$l / 2.0 - $::wb::pad_half_less}]
+    set actives {}
     foreach entry $centres {
         lassign $entry role cx
+        if {$stack && $role ne "X"} {
+            lappend actives $cx
+            continue
+        }
         if {$nf == 2} {
             set drains [list [expr {$cx - $pitch_f}] [expr {$cx + $pitch_f}]]
             set sx $cx
@@ -175,7 +189,6 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {sourc
         set xl [lindex $drains 0]
 
         # gate bridge over the gate contacts
-        set pad [expr {$l / 2.0 - $::wb::pad_half_less}]
         wb::rect metal1 [expr {[lindex $pads 0] - $pad}] [expr {$gate_y - $::wb::pad_half_height}] \
             [expr {[lindex $pads end] + $pad}] [expr {$gate_y + $::wb::pad_half_height}]
 
@@ -205,6 +218,31 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {sourc
         wb::via_at via2 $cx $gy
         wb::rect metal2 [expr {$xl - $hv}] [expr {$diff_mid - $hs}] [expr {$xl + $hv}] [expr {$dy + $hv}]
         wb::via_at via2 $xl $dy
+    }
+
+    # series stack: links between neighbours, one gate bar, ends to tracks
+    if {$stack} {
+        set half [expr {$pitch_f / 2.0}]
+        lassign [dict get $nets [string map {X {}} [string index [string map {X {}} $pattern] 0]]] top gate
+        set first [lindex $actives 0]
+        set last  [lindex $actives end]
+        wb::rect metal1 [expr {$first - $pad}] [expr {$gate_y - $::wb::pad_half_height}] \
+            [expr {$last + $pad}] [expr {$gate_y + $::wb::pad_half_height}]
+        foreach left [lrange $actives 0 end-1] right [lrange $actives 1 end] {
+            wb::rect metal1 [expr {$left + $half - 0.13}] [expr {$diff_mid - $hs}] \
+                [expr {$right - $half + 0.13}] [expr {$diff_mid + $hs}]
+        }
+        foreach {x net} [list [expr {$first - $half}] $source [expr {$last + $half}] $top] {
+            set ny [dict get $track_y $net]
+            wb::via_at via1 $x $diff_mid
+            wb::rect metal2 [expr {$x - $hv}] [expr {$diff_mid - $hv}] [expr {$x + $hv}] [expr {$ny + $hv}]
+            wb::via_at via2 $x $ny
+        }
+        set gy [dict get $track_y $gate]
+        set gate_via [expr {$gate_y + 0.05}]
+        wb::via_at via1 $first $gate_via
+        wb::rect metal2 [expr {$first - $hv}] [expr {$gate_via - $hv}] [expr {$first + $hv}] [expr {$gy + $hv}]
+        wb::via_at via2 $first $gy
     }
 
     # body track down to the ring, rising on Metal2 so that tracks extended
@@ -282,4 +320,23 @@ proc wb::tap_column {columns net x y} {
     wb::rect metal3 [expr {min($x, $cx) - $hv}] [expr {$y - $ht}] [expr {max($x, $cx) + $hv}] [expr {$y + $ht}]
     wb::via_at via3 $cx $y
     wb::rect metal4 [expr {$cx - $hv}] [expr {min($y - $hv, $y1)}] [expr {$cx + $hv}] [expr {max($y + $hv, $y2)}]
+}
+
+# Lowest placement y for a row drawn above this one: its highest track plus
+# room for the next row's bus, ring and n-well.
+set wb::row_spacing     3.50
+
+proc wb::above {row} {
+    set top [lindex [dict get $row ring] 3]
+    foreach {net y} [dict get $row tracks] {
+        set top [expr {max($top, $y)}]
+    }
+    return [expr {$top + $::wb::row_spacing}]
+}
+
+# Label a port on the top of a net's column.
+proc wb::column_pin {columns net} {
+    lassign [dict get $columns $net] x y1 y2
+    set hv [expr {$::wb::via_size / 2.0}]
+    wb::pin $net metal4 [expr {$x - $hv}] [expr {$y2 - 0.6}] [expr {$x + $hv}] $y2
 }

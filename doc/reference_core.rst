@@ -1,0 +1,120 @@
+..
+   ---------------------------------------------------------------------------
+   reference_core.rst    Reference core at schematic level
+   ---------------------------------------------------------------------------
+
+Reference core
+==============
+
+1 Design
+--------
+
+A1 sets FB equal to the diode node VD, so VREF = G·Vgs(MD) with G = 2.625. VD
+goes to the non-inverting input (INP) and FB to the inverting input (INN).
+FB follows VREF with 1/G = 0.381, and VD follows it with only about 0.024
+because MD clamps it. The net feedback is therefore negative, with
+beta = 0.357.
+
+A1 is a current-mirror OTA with a PMOS input pair. The two NMOS diode loads
+are mirrored out, one directly and one through a PMOS mirror, to the
+high-impedance node X. X drives the PMOS common-source output MO. A cap_cmim
+Miller capacitor goes from X to VREF. Because MP2 and MO are the same unit, X
+balances at VDDA − Vsg of that unit, and MO then carries 22 times the mirror
+current at the same current density. MO's gate follows VDDA with no systematic
+offset, and MO runs in weak inversion, so it stays saturated with only
+0.25 V across it.
+
+A1's bias is a copy of the diode current. The gate of MBN (a stack of sixteen
+0.5/1 µm units, the unit of MD) is tied to VD. MPB mirrors the copy into the
+tail at a ratio of 2. Every current of A1 scales with the core, and the zero
+state needs the injector to leave it.
+
+The start-up is I1 (a 14-unit PMOS stack and an 8-unit NMOS stack, both gated
+by VREF), then I2, then the injector MPI from VDDA into VD.
+
+2 Sizing
+--------
+
+The devices are listed below, as units of W/L in µm with one finger each
+(weybridge_cells/sizing/core_cells.py).
+
+====== ================================== ============================
+device size                               role
+====== ================================== ============================
+MBN    16 × 0.5/1 in series               diode-current copy
+MPB    1 × 2/2                            bias diode
+MPT    2 × 2/2                            tail
+MIP    4 × 2/2                            input pair, INP (VD)
+MIN    4 × 2/2                            input pair, INN (FB)
+MN1-4  2 × 1/4 each                       NMOS loads and mirrors
+MP1-2  1 × 2/2 each                       PMOS mirror to X
+MO     22 × 2/2                           output stage
+CC     cap_cmim 18 × 18 µm (0.49 pF)      Miller capacitor
+MI1P   14 × 0.5/5 in series               I1 pull-up
+MI1N   8 × 0.5/4 in series                I1 pull-down
+MI2P   1 × 0.5/1                          I2
+MI2N   1 × 0.5/1                          I2
+MPI    1 × 0.5/2                          injector
+====== ================================== ============================
+
+3 Loop and branch figures
+-------------------------
+
+The table below compares the hand figures with the simulation of the
+schematic devices. It was made by ``python3 -m weybridge_cells.sizing.amplifier``,
+with runs in build/core_sizing/. The hand loop is the two-stage Miller model,
+using gm and gds from the operating point and an assumed 0.2 pF at VREF. The
+simulated loop is broken at the gates of A1. Offset is the Pelgrom sum of the
+kit's Vt mismatch figures. Currents are in µA.
+
+======== ====== ======= ====== ======= ====== ====== ===== ====== ===== ===== =====
+corner   T0 dB  f0 hand f0 sim PM hand PM sim os σ   VREF σ diode string A1   I1
+                kHz     kHz    deg     deg    mV     mV
+======== ====== ======= ====== ======= ====== ====== ===== ====== ===== ===== =====
+tt       70.4   312.6   305.8  88.4    78.2   4.61  16.25  2.800  0.777 0.824 0.009
+ss_cold  72.7   321.7   313.7  88.3    76.0   4.58  15.58  2.652  0.613 0.758 0.000
+ff_hot   64.3   263.0   255.7  88.6    81.6   4.63  17.81  2.941  1.157 0.905 0.059
+ff_wcs   64.6   216.3   212.2  88.5    80.2   4.73  17.75  2.252  0.662 0.690 0.078
+ss_bcs   72.0   386.8   373.6  88.4    78.4   4.48  15.57  3.413  1.053 0.987 0.000
+======== ====== ======= ====== ======= ====== ====== ===== ====== ===== ===== =====
+
+The budget corner is ff_hot (ff, bcs, 100 °C, 3.6 V). There the diode branch
+draws 2.941 µA against 3.0 µA, the string 1.157 µA against 1.2 µA and A1
+0.905 µA against 1.5 µA. I1 draws 0.078 µA against 0.1 µA at ff, wcs, 100 °C,
+3.6 V. MPI carries about 4 pA in normal operation. The hand phase margin is
+about 10° above the simulated one, because the mirror poles and the
+distributed R are left out of the hand model. Every simulated margin is above
+60°.
+
+4 Start-up
+----------
+
+The startup bench (benches/startup.sp) was run on the schematic with
+``signoff sim build/core_sizing/core.toml startup --schematic --corner C``.
+Its results are given below (settle_us, and the VREF of the operating-point
+case).
+
+======== ====== ============ ============================================
+corner   VDDA   settle_us    note
+======== ====== ============ ============================================
+tt       3.0    0            all three cases at 2.376 V
+tt       3.6    0            all three cases at 2.376 V
+ss_cold  3.0    1e6 (fails)  operating point lands at 0 V, ramps settle
+ss_cold  3.6    0            all three cases at 2.484 V
+ff_hot   3.0    0            all three cases at 2.253 V
+ff_hot   3.6    0            all three cases at 2.253 V
+======== ====== ============ ============================================
+
+The open-injector fault (MPI drain disconnected in a scratch netlist,
+build/core_sizing/fault/) was run only at the corner supply. It passes at tt
+(3.3 V) and ff_hot (3.6 V) in all three cases, so the core starts without MPI
+there, and it fails at ss_cold (3.0 V) only through the operating point.
+
+5 Not done
+----------
+
+The bench is not yet strict, and the clean design fails the operating-point
+case at ss_cold, 3.0 V. The open-injector fault is not caught at tt or
+ff_hot. The output-swing check at VREF = VDDA − 0.25 V, the benches/reference.sp
+bench (drift_pct, pm_deg) and the start-up hand figures beside simulation
+(I1 strength ratio and trip point) are not done.
