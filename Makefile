@@ -40,7 +40,7 @@ sizing:
 	$(MAKE) schematics
 
 # ---- tests -------------------------------------------------------------------
-test:
+test: netlists
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 	$(PYTHON) -m pytest -q
 
