@@ -3,8 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PYTHON      ?= python3
-PRODUCT     := ref_diode ref_resistor ladder_string ref_startup ref_amp
-SCHEMATIC   := ref_core
+PRODUCT     := ref_diode ref_resistor ladder_string ref_startup ref_amp ref_core
 PRIMITIVES  := prim_pair_a prim_pair_b prim_mirror_a prim_mirror_b prim_rows_a prim_ladder_a prim_ladder_b prim_cap_a prim_cap_b
 CELLS       := $(PRODUCT) $(PRIMITIVES)
 GENERATED   := xschem/gen_device_schematics.py xschem/gen_resistor_schematics.py \
@@ -24,7 +23,7 @@ schematics:
 	$(PYTHON) -m weybridge_cells.sizing.core_schematics
 
 netlists:
-	$(PYTHON) -m weybridge_cells.netlist $(CELLS) $(SCHEMATIC)
+	$(PYTHON) -m weybridge_cells.netlist $(CELLS)
 
 # ---- sign-off ----------------------------------------------------------------
 signoff: layout netlists

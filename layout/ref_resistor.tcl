@@ -37,9 +37,13 @@ foreach segment $segments index [lsearch -all $segments *] {
         set h  [expr {$via / 2.0}]
         wb::rect via1 [expr {$ax - $h}] [expr {$ay - $h}] [expr {$ax + $h}] [expr {$ay + $h}]
         wb::rect via1 [expr {$bx - $h}] [expr {$by - $h}] [expr {$bx + $h}] [expr {$by + $h}]
-        wb::rect metal2 [expr {$ax - $h}] [expr {$ay - $h}] [expr {$bx + $h}] [expr {$ay + $h}]
-        wb::rect metal2 [expr {$bx - $h}] [expr {min($ay, $by) - $h}] [expr {$bx + $h}] \
+        # Run down right of this segment's ring, so that the drop on its far
+        # end stays clear of the jumper.
+        set dx [expr {$rx2 + 1.0}]
+        wb::rect metal2 [expr {$ax - $h}] [expr {$ay - $h}] [expr {$dx + $h}] [expr {$ay + $h}]
+        wb::rect metal2 [expr {$dx - $h}] [expr {min($ay, $by) - $h}] [expr {$dx + $h}] \
             [expr {max($ay, $by) + $h}]
+        wb::rect metal2 [expr {$bx - $h}] [expr {$by - $h}] [expr {$dx + $h}] [expr {$by + $h}]
     }
     set previous $string
     set x [expr {$rx2 + $gap}]
