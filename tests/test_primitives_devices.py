@@ -167,3 +167,38 @@ def test_cap_plates_must_differ(tmp_path):
 def test_cap_builds(tmp_path):
     gds = devices.mim_cap("t_cap", 2.0, 30.0, root=tmp_path)
     assert gds.stat().st_size > 500
+
+
+# ---- stacks, blocks and joins ------------------------------------------------
+def _tcl(tmp_path, body):
+    from weybridge_cells import magic
+
+    script = tmp_path / "case.tcl"
+    script.write_text("source $::env(WB_PRIMITIVES)/common.tcl\n"
+                      "source $::env(WB_PRIMITIVES)/guard_ring.tcl\n"
+                      "source $::env(WB_PRIMITIVES)/centroid.tcl\n"
+                      "wb::start case\n" + body)
+    return magic.run_script(script, tmp_path, root=tmp_path)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("body", [
+    "wb::device_row sg13_hv_nmos 0.5 1.0 2 XAAX {A {D G}} S GND 0 0 0 1\n",
+    "wb::device_row sg13_hv_nmos 0.5 1.0 1 XABX {A {D G} B {E G}} S GND 0 0 0 1\n",
+    "wb::device_row sg13_hv_nmos 0.5 1.0 3 XAX {A {D G}} S GND\n",
+    "wb::join_rows [list [wb::device_row sg13_hv_nmos 0.5 1.0 1 XAX {A {D G}} S GND]] {NONE} -2\n",
+])
+def test_bad_row_calls_fail_in_magic(tmp_path, body):
+    from weybridge_cells import magic
+
+    with pytest.raises(magic.MagicError):
+        _tcl(tmp_path, body)
+
+
+@pytest.mark.magic
+def test_stack_and_join_draw(tmp_path):
+    output = _tcl(tmp_path, "set a [wb::device_row sg13_hv_nmos 0.5 1.0 1 XAAAX {A {D G}} GND GND 0 0 0 1]\n"
+                            "set b [wb::device_row sg13_hv_nmos 0.5 1.0 1 XAX {A {D G}} GND GND 0 [wb::above $a]]\n"
+                            "set c [wb::join_rows [list $a $b] {D G} -2.0]\n"
+                            "puts \"COLUMNS [dict keys $c]\"\n")
+    assert "COLUMNS D G" in output

@@ -80,7 +80,26 @@ Each primitive is also built at two parameter points as a cell of its own
 `prim_rows_a`, `prim_ladder_a`, `prim_ladder_b`, `prim_cap_a`, `prim_cap_b`), which
 `signoff` checks with the product cells.
 
-## 5 Reference sizing
+## 5 Cells
+
+The cells below are laid out and listed in `signoff/eoc.toml`, which checks
+each in DRC, LVS and extraction. `signoff/pending` lists the cells of the
+controller that are not built yet.
+
+| cell | contents | ports |
+|---|---|---|
+| `ref_core` | the blocks below, joined on Metal4 tracks in a channel above them | VDDA, GND, VREF, VD, FB, T0 to T63 |
+| `ref_amp` | A1: bias stack, NMOS mirrors, PMOS input pair, PMOS load and output rows, 18 × 18 µm Miller capacitor | VDDA, GND, INP, INN, OUT, NBIAS |
+| `ref_startup` | I1 as two series stacks, I2, injector MPI | VDDA, GND, SENSE, INJ |
+| `ref_diode` | MD with two dummies on each side and a substrate ring | MD, GND |
+| `ref_resistor` | R as 13 rppd units and one rhigh unit in series | P, M, SUB |
+| `ladder_string` | 189 rhigh units with the feedback tap and 64 trim taps | VREF, GND, FB, T0 to T63 |
+
+Each block of `ref_core` is drawn by its own layout script and placed as a
+whole (`wb::draw_block`, `wb::place_block`), so the block and the core stay the
+same drawing.
+
+## 6 Reference sizing
 
 The reference core was sized by `make sizing` with an ideal amplifier and the
 kit's models (`doc/reference_sizing.rst`). The chosen core is listed below.
