@@ -9,7 +9,7 @@ CELLS       := $(PRODUCT) $(PRIMITIVES)
 GENERATED   := xschem/gen_device_schematics.py xschem/gen_resistor_schematics.py \
                xschem/gen_symbols.py
 
-.PHONY: all layout netlists schematics signoff test check-layout sizing clean
+.PHONY: all layout netlists schematics signoff crossings test check-layout sizing clean
 
 all: layout netlists
 
@@ -28,6 +28,9 @@ netlists:
 # ---- sign-off ----------------------------------------------------------------
 signoff: layout netlists
 	signoff run signoff/eoc.toml
+
+crossings: layout netlists
+	signoff run signoff/crossings.toml --only spec
 
 check-layout:
 	$(PYTHON) -m weybridge_cells.checks.layout_check $(foreach cell,$(CELLS),build/gds/$(cell).gds)

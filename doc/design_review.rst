@@ -96,7 +96,9 @@ repository now. A test that does not exist yet has a row in
      - ``startup`` bench adds a 10 ms ramp and an all-zero operating point and
        prints the worst case.
      - Open-injector fault at tt, ss_cold and ff_hot.
-     - no
+     - bench yes (``benches/startup.sp``, three cases, worst printed); the
+       fault is not caught yet, because the schematic starts without MPI at
+       tt and ff_hot (listed in ``signoff/pending``)
    * - DR-9
      - The supply bench counted the charge current, and I1's PMOS conducts in
        normal operation.
@@ -104,7 +106,8 @@ repository now. A test that does not exist yet has a row in
      - Separate VDDA pin; I1's PMOS long and narrow; budget stated at ff, bcs,
        100 °C, 3.6 V.
      - ``supply`` bench printing each branch beside ``iin_ua``.
-     - no
+     - branch currents of ``ref_core`` on its schematic in
+       ``doc/reference_core.rst``; the ``supply`` bench of the controller no
    * - DR-10
      - Calibrating at each supply hides a trip point that moves with VIN.
      - minor
