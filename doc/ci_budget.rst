@@ -41,9 +41,10 @@ sharing an 8-core machine. Only the ``startup`` bench exists so far.
    * - all six, one after another
      - 1387
 
-On two cores the six sessions take about 12 minutes. The rest of the run
-(DRC, LVS, extraction of 15 cells and the two guard-ring faults) took under
-one minute in the same run.
+Split over two cores, the sum of 1387 s comes to about 12 minutes. In the
+same run the other checks took 37 s: DRC 10 s, LVS 2 s and extraction 2 s for
+15 cells, and 23 s for the two guard-ring faults. The whole run took 7 minutes
+on the 8-core machine.
 
 3 Sessions still to come
 ========================
