@@ -4,10 +4,11 @@
 
 PYTHON      ?= python3
 PRODUCT     := ref_diode ref_resistor ladder_string ref_startup ref_amp ref_core
-PRIMITIVES  := prim_pair_a prim_pair_b prim_mirror_a prim_mirror_b prim_rows_a prim_ladder_a prim_ladder_b prim_cap_a prim_cap_b
+PRIMITIVES  := prim_pair_a prim_pair_b prim_mirror_a prim_mirror_b prim_rows_a prim_ladder_a prim_ladder_b prim_cap_a prim_cap_b \
+               prim_bitcell_a prim_bitcell_b
 CELLS       := $(PRODUCT) $(PRIMITIVES)
 GENERATED   := xschem/gen_device_schematics.py xschem/gen_resistor_schematics.py \
-               xschem/gen_symbols.py
+               xschem/gen_symbols.py xschem/gen_bitcell_schematics.py
 
 .PHONY: all layout netlists schematics signoff crossings test check-layout sizing clean
 

@@ -89,32 +89,56 @@ distributed R are left out of the hand model. Every simulated margin is above
 4 Start-up
 ----------
 
-The startup bench (benches/startup.sp) was run on the schematic with
-``signoff sim build/core_sizing/core.toml startup --schematic --corner C``.
-Its results are given below (settle_us, and the VREF of the operating-point
-case).
+The startup bench (benches/startup.sp) runs one core through three cases from
+the all-zero state: the row's 100 µs VDDA ramp, a 10 ms ramp, and VDDA brought
+to its level in 1 µs and held there for 1.5 ms. The last case stands for the
+operating point from the zero state with VDDA static. ngspice's own fallback
+for a failed operating point is not used, because it stops after 10 µs of
+transient and takes each source's transient value. The earlier failure at
+ss_cold, 3.0 V came from that fallback, which ran with the static supply at
+0 V. The zero state is not a DC solution of the clean core there. In an
+operating point of a scratch deck (not kept) with VREF forced to 0 V, MPI pulls
+VD to 1.38 V and A1 sources 1.49 mA into VREF.
 
-======== ====== ============ ============================================
-corner   VDDA   settle_us    note
-======== ====== ============ ============================================
-tt       3.0    0            all three cases at 2.376 V
-tt       3.6    0            all three cases at 2.376 V
-ss_cold  3.0    1e6 (fails)  operating point lands at 0 V, ramps settle
-ss_cold  3.6    0            all three cases at 2.484 V
-ff_hot   3.0    0            all three cases at 2.253 V
-ff_hot   3.6    0            all three cases at 2.253 V
-======== ====== ============ ============================================
+The results below were made by ``signoff sim signoff/eoc.toml startup
+--schematic -j 3 --at vdd=3.0,3.6`` on a copy of the tracked files. The figure
+is settle_us, the worst of the three cases, and every case ends at the VREF
+given.
 
-The open-injector fault (MPI drain disconnected in a scratch netlist,
-build/core_sizing/fault/) was run only at the corner supply. It passes at tt
-(3.3 V) and ff_hot (3.6 V) in all three cases, so the core starts without MPI
-there, and it fails at ss_cold (3.0 V) only through the operating point.
+======== ====== ========= ========
+corner   VDDA   settle_us VREF
+======== ====== ========= ========
+tt       3.0    1.81      2.376 V
+tt       3.6    2.01      2.376 V
+ss_cold  3.0    2.31      2.484 V
+ss_cold  3.6    1.92      2.484 V
+ff_hot   3.0    1.64      2.253 V
+ff_hot   3.6    2.29      2.253 V
+======== ====== ========= ========
 
-5 Not done
+5 Open-injector fault
+---------------------
+
+The patch tests/faults/open_injector.patch disconnects the drain of MPI in the
+device table and in the layout. With the same command on the patched copy,
+the row is still met at every corner and supply (1.51 µs to 2.47 µs), so the
+bench does not catch the fault.
+
+The core starts without MPI because A1 is not biased in the zero state, and
+node X then has no pull-up. During any supply ramp the Miller capacitor holds
+X near VREF, MO conducts, and VREF follows VDDA until the loop takes over.
+Near zero the loop feedback is positive, because MD is off
+and VD follows VREF. In scratch decks (not kept), with VREF, VD and FB held
+at 0 V by .ic at a static supply, an operating point of the patched core was found with X at VDDA. Released from
+it, the patched core stays below 2.5 mV for 1.5 ms (tt 3.6 V, ff_hot 3.0 V
+and 3.6 V) while the clean core settles in about 2 µs. That held operating
+point does not converge in ngspice at ss_cold or at tt, 3.0 V, so it is not a
+case of the bench.
+
+6 Not done
 ----------
 
-The bench is not yet strict, and the clean design fails the operating-point
-case at ss_cold, 3.0 V. The open-injector fault is not caught at tt or
-ff_hot. The output-swing check at VREF = VDDA − 0.25 V, the benches/reference.sp
-bench (drift_pct, pm_deg) and the start-up hand figures beside simulation
-(I1 strength ratio and trip point) are not done.
+The fault is not entered in signoff/eoc.toml. The output-swing check at
+VREF = VDDA − 0.25 V, the benches/reference.sp bench (drift_pct, pm_deg) and
+the start-up hand figures beside simulation (I1 strength ratio and trip point)
+are not done.

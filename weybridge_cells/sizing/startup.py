@@ -31,6 +31,8 @@ def strength_ratio(nmos_current, pmos_current):
 
 def trip_point(vdd, vtn, vtp, ratio):
     """Square-law switching point of an inverter whose NMOS is `ratio` times stronger."""
+    if not all(math.isfinite(value) for value in (vdd, vtn, vtp, ratio)):
+        raise ValueError("trip point needs finite voltages and ratio")
     if ratio <= 0.0 or vdd <= vtn + vtp:
         raise ValueError("trip point needs a positive ratio and vdd above both thresholds")
     root = math.sqrt(ratio)

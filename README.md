@@ -73,11 +73,13 @@ arguments and raise `ValueError` before Magic runs.
 | `centroid_mirror` | `wb::centroid_mirror` | a 1:N mirror as a common-centroid row, reference diode connected, with dummies and guard ring |
 | rows joined by net | `wb::join_rows` | Metal4 columns left of stacked rows, joining their Metal3 tracks of one net; a row may raise its source bus to a track |
 | `mim_cap` | `wb::mim_cap` | a cap_cmim with its bottom plate on a Metal5 tab and its top plate on TopMetal1, both brought down to Metal3 pads |
+| `regfile_bitcell` | `wb::regfile_bitcell`, `wb::regfile_array` | a latch of two sg13_hv inverters with a write pair and two read stacks, on a fixed pitch that abuts in both directions, and its step-and-repeat tile |
 | `resistor_ladder` | `wb::resistor_ladder` | a string of equal rhigh or rppd units with dummies and named Metal1 taps |
 
 Each primitive is also built at two parameter points as a cell of its own
 (`prim_pair_a`, `prim_pair_b`, `prim_mirror_a`, `prim_mirror_b`,
-`prim_rows_a`, `prim_ladder_a`, `prim_ladder_b`, `prim_cap_a`, `prim_cap_b`), which
+`prim_rows_a`, `prim_ladder_a`, `prim_ladder_b`, `prim_cap_a`, `prim_cap_b`,
+`prim_bitcell_a`, `prim_bitcell_b`), which
 `signoff` checks with the product cells.
 
 ## 5 Cells
