@@ -17,34 +17,36 @@ sessions a whole ``signoff run signoff/eoc.toml`` makes.
 ================
 
 The times below were read from the run folders of
-``signoff run signoff/eoc.toml`` (``build/signoff/eoc/spec/startup/``), from
-the deck's start to the last write of its ``run.log``, with the six runs
-sharing an 8-core machine. Only the ``startup`` bench exists so far.
+``signoff run signoff/eoc.toml`` (``build/signoff/eoc/spec/BENCH/``), from the
+writing of a run's netlist to the last write of its ``run.log``, with the
+nine runs sharing an 8-core machine.
 
-.. list-table:: Startup bench on the extracted ``ref_core``
+.. list-table:: Bench sessions on the extracted cells
    :header-rows: 1
 
-   * - corner and supply
+   * - bench
+     - corner and supply
      - time (s)
-   * - tt, 3.0 V
-     - 207
-   * - tt, 3.6 V
-     - 189
-   * - ss_cold, 3.0 V
-     - 400
-   * - ss_cold, 3.6 V
-     - 303
-   * - ff_hot, 3.0 V
-     - 152
-   * - ff_hot, 3.6 V
-     - 136
-   * - all six, one after another
-     - 1387
+   * - ``startup``
+     - tt, 3.0 V and 3.6 V
+     - 16 and 17
+   * - ``startup``
+     - ss_cold, 3.0 V and 3.6 V
+     - 16 and 22
+   * - ``startup``
+     - ff_hot, 3.0 V and 3.6 V
+     - 21 and 17
+   * - ``reference``
+     - tt, ss_cold, ff_hot
+     - 74, 60 and 55
+   * - all nine, one after another
+     -
+     - 298
 
-Split over two cores, the sum of 1387 s comes to about 12 minutes. In the
-same run the other checks took 37 s: DRC 10 s, LVS 2 s and extraction 2 s for
-15 cells, and 23 s for the two guard-ring faults. The whole run took 7 minutes
-on the 8-core machine.
+Split over two cores, the sum comes to about 2.5 minutes. In the same run the
+other checks took 38 s: DRC 11 s, LVS 2 s and extraction 2 s for 17 cells, and
+23 s for the two guard-ring faults. The whole run took 2 minutes 38 seconds on
+the 8-core machine.
 
 3 Sessions still to come
 ========================

@@ -96,9 +96,11 @@ repository now. A test that does not exist yet has a row in
      - ``startup`` bench adds a 10 ms ramp and an all-zero operating point and
        prints the worst case.
      - Open-injector fault at tt, ss_cold and ff_hot.
-     - bench yes (``benches/startup.sp``, three cases, worst printed); the
-       fault is not caught yet, because the schematic starts without MPI at
-       tt and ff_hot (listed in ``signoff/pending``)
+     - bench yes (``benches/startup.sp``, three cases from the zero state,
+       worst printed; the clean core settles in about 2 µs at every lock
+       corner and supply); the fault patch exists but is not caught, because
+       the core starts without MPI at every corner (listed in
+       ``signoff/pending``)
    * - DR-9
      - The supply bench counted the charge current, and I1's PMOS conducts in
        normal operation.

@@ -135,10 +135,52 @@ and 3.6 V) while the clean core settles in about 2 µs. That held operating
 point does not converge in ngspice at ss_cold or at tt, 3.0 V, so it is not a
 case of the bench.
 
-6 Not done
+6 Extracted core
+----------------
+
+``ref_core`` is laid out from its blocks (``layout/ref_core.tcl``) and passes
+DRC, LVS and extraction in ``signoff run signoff/eoc.toml``. The figures below
+come from that run and from ``signoff sim signoff/eoc.toml reference --corner
+C`` on the extracted blocks.
+
+The start-up row on the extracted ``ref_core`` is listed below
+(``build/signoff/eoc/spec/values.csv``).
+
+======== ====== ===============
+corner   VDDA   settle_us (µs)
+======== ====== ===============
+tt       3.0    1.87
+tt       3.6    2.01
+ss_cold  3.0    1.82
+ss_cold  3.6    2.01
+ff_hot   3.0    2.02
+ff_hot   3.6    2.20
+======== ====== ===============
+
+The ``reference`` bench places the blocks one by one and breaks the loop at
+A1's output with a series source, where both feedback paths pass. Its figures
+are listed below beside the ideal-amplifier drift of the sizing study
+(``doc/reference_sizing.rst``) for the same corner.
+
+======== ========= ========= ========== ========= ==============
+corner   loop (dB) crossover phase      drift (%) study drift (%)
+                   (kHz)     margin (°)
+======== ========= ========= ========== ========= ==============
+tt       109.6     299       72.5       0.498     0.497
+ss_cold  107.5     279       69.6       0.551     0.509
+ff_hot   106.4     280       78.7       0.622     0.622
+======== ========= ========= ========== ========= ==============
+
+The margin is 3 to 7 degrees below the schematic figures of section 3. Those
+were taken on the schematic devices with the loop broken at A1's gates, so
+both the break point and the extracted wiring differ; the cause of the gap was
+not separated. The drift at
+ss_cold is 0.04 % above the study's estimate, which took A1 as ideal.
+
+7 Not done
 ----------
 
-The fault is not entered in signoff/eoc.toml. The output-swing check at
-VREF = VDDA − 0.25 V, the benches/reference.sp bench (drift_pct, pm_deg) and
-the start-up hand figures beside simulation (I1 strength ratio and trip point)
-are not done.
+The open-injector fault is not entered in signoff/eoc.toml, because the core
+starts without the injector (section 5). The output-swing check at
+VREF = VDDA − 0.25 V and the start-up hand figures beside simulation (I1
+strength ratio and trip point) are not done.
