@@ -24,14 +24,6 @@ CORNERS = {
 }
 
 
-@pytest.fixture
-def no_magic(monkeypatch):
-    def refuse(*args, **kwargs):
-        raise AssertionError("Magic ran on bad input")
-    monkeypatch.setattr(magic, "run_text", refuse)
-    monkeypatch.setattr(magic, "run_script", refuse)
-
-
 # ---- bad input ---------------------------------------------------------------
 @pytest.mark.parametrize("change, words", [
     ({"ports": 1}, "only 2 read ports"),

@@ -6,18 +6,9 @@ import shutil
 
 import pytest
 
-from weybridge_cells import magic
 from weybridge_cells.primitives import gds_post, resistor_ladder as ladder
 
 GOOD = dict(material="rhigh", units=4, width=0.5, length=2.0, dummies=1)
-
-
-@pytest.fixture
-def no_magic(monkeypatch):
-    def refuse(*args, **kwargs):
-        raise AssertionError("Magic ran on bad input")
-    monkeypatch.setattr(magic, "run_text", refuse)
-    monkeypatch.setattr(magic, "run_script", refuse)
 
 
 # ---- bad input ---------------------------------------------------------------
