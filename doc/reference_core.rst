@@ -174,7 +174,14 @@ ff_hot   106.4     280       78.7       0.622     0.622
 The margin is 3 to 7 degrees below the schematic figures of section 3. Those
 were taken on the schematic devices with the loop broken at A1's gates, so
 both the break point and the extracted wiring differ; the cause of the gap was
-not separated. The drift at
+not separated.
+
+At ss_cold every operating point of the bench, at the corner and in the
+temperature sweep, converges only through ngspice's transient fallback, while
+tt and ff_hot converge directly. The corner's VREF (2.485 V) equals the final
+value of the start-up bench there. A trial sweep in 2 °C steps gave 0.513 %
+at ss_cold against 0.551 % in 10 °C steps, so the ss_cold drift is uncertain
+by about 0.04 %. The drift at
 ss_cold is 0.04 % above the study's estimate, which took A1 as ideal.
 
 7 Not done
