@@ -184,7 +184,30 @@ at ss_cold against 0.551 % in 10 °C steps, so the ss_cold drift is uncertain
 by about 0.04 %. The drift at
 ss_cold is 0.04 % above the study's estimate, which took A1 as ideal.
 
-7 Not done
+7 Crossings
+-----------
+
+``make crossings`` runs the benches at the lock corners and at four crossings
+(``signoff/crossings.toml``). The extracted core's figures there are listed
+below. The drift is the ``reference`` bench's sweep over 0 °C to 100 °C, so
+it depends only on the process and passive corner.
+
+======== ======= ====== ================= ========== =========
+corner   process temp   passives          settle_us  margin (°)
+                 (°C)                     (worst, µs)
+======== ======= ====== ================= ========== =========
+ss_hot   ss      100    wcs               2.45       77.4
+ff_cold  ff      0      bcs               1.85       71.8
+ss_bcs   ss      0      bcs               1.80       70.6
+ff_wcs   ff      100    wcs               2.95       78.3
+======== ======= ====== ================= ========== =========
+
+The drift is 1.394 % with ss and bcs passives and 1.446 % with ff and wcs
+passives, past the 1.0 % row, as the sizing study estimated (1.395 % and
+1.448 %). Those two cases stand in ``signoff/pending``. With ss and wcs it is
+0.551 % and with ff and bcs 0.622 %, as at the lock corners.
+
+8 Not done
 ----------
 
 The open-injector fault is not entered in signoff/eoc.toml, because the core
