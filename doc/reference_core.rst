@@ -67,16 +67,16 @@ using gm and gds from the operating point and an assumed 0.2 pF at VREF. The
 simulated loop is broken at the gates of A1. Offset is the Pelgrom sum of the
 kit's Vt mismatch figures. Currents are in µA.
 
-======== ====== ======= ====== ======= ====== ====== ===== ====== ===== ===== =====
-corner   T0 dB  f0 hand f0 sim PM hand PM sim os σ   VREF σ diode string A1   I1
-                kHz     kHz    deg     deg    mV     mV
-======== ====== ======= ====== ======= ====== ====== ===== ====== ===== ===== =====
-tt       70.4   312.6   305.8  88.4    78.2   4.61  16.25  2.800  0.777 0.824 0.009
-ss_cold  72.7   321.7   313.7  88.3    76.0   4.58  15.58  2.652  0.613 0.758 0.000
-ff_hot   64.3   263.0   255.7  88.6    81.6   4.63  17.81  2.941  1.157 0.905 0.059
-ff_wcs   64.6   216.3   212.2  88.5    80.2   4.73  17.75  2.252  0.662 0.690 0.078
-ss_bcs   72.0   386.8   373.6  88.4    78.4   4.48  15.57  3.413  1.053 0.987 0.000
-======== ====== ======= ====== ======= ====== ====== ===== ====== ===== ===== =====
+======= ==== ======= ====== ======= ====== ======== ====== ===== ====== ===== =====
+corner  T0   f0 hand f0 sim PM hand PM sim offset σ VREF σ diode string A1    I1
+        (dB) (kHz)   (kHz)  (°)     (°)    (mV)     (mV)
+======= ==== ======= ====== ======= ====== ======== ====== ===== ====== ===== =====
+tt      70.4 312.6   305.8  88.4    78.2   4.61     16.25  2.800 0.777  0.824 0.009
+ss_cold 72.7 321.7   313.7  88.3    76.0   4.58     15.58  2.652 0.613  0.758 0.000
+ff_hot  64.3 263.0   255.7  88.6    81.6   4.63     17.81  2.941 1.157  0.905 0.059
+ff_wcs  64.6 216.3   212.2  88.5    80.2   4.73     17.75  2.252 0.662  0.690 0.078
+ss_bcs  72.0 386.8   373.6  88.4    78.4   4.48     15.57  3.413 1.053  0.987 0.000
+======= ==== ======= ====== ======= ====== ======== ====== ===== ====== ===== =====
 
 The budget corner is ff_hot (ff, bcs, 100 °C, 3.6 V). There the diode branch
 draws 2.941 µA against 3.0 µA, the string 1.157 µA against 1.2 µA and A1
@@ -188,19 +188,21 @@ ss_cold is 0.04 % above the study's estimate, which took A1 as ideal.
 -----------
 
 ``make crossings`` runs the benches at the lock corners and at four crossings
-(``signoff/crossings.toml``). The extracted core's figures there are listed
-below. The drift is the ``reference`` bench's sweep over 0 °C to 100 °C, so
-it depends only on the process and passive corner.
+(``signoff/crossings.toml``) on the extracted core. The drift is the
+``reference`` bench's sweep over 0 °C to 100 °C, so it depends only on the
+process and passive corner.
 
-======== ======= ====== ================= ========== =========
-corner   process temp   passives          settle_us  margin (°)
-                 (°C)                     (worst, µs)
-======== ======= ====== ================= ========== =========
-ss_hot   ss      100    wcs               2.45       77.4
-ff_cold  ff      0      bcs               1.85       71.8
-ss_bcs   ss      0      bcs               1.80       70.6
-ff_wcs   ff      100    wcs               2.95       78.3
-======== ======= ====== ================= ========== =========
+The worst settling time and the loop margin at each crossing are listed below.
+
+======== ======= ====== ======== =========== ==========
+corner   process temp   passives settle (µs) margin (°)
+                 (°C)
+======== ======= ====== ======== =========== ==========
+ss_hot   ss      100    wcs      2.45        77.4
+ff_cold  ff      0      bcs      1.85        71.8
+ss_bcs   ss      0      bcs      1.80        70.6
+ff_wcs   ff      100    wcs      2.95        78.3
+======== ======= ====== ======== =========== ==========
 
 The drift is 1.394 % with ss and bcs passives and 1.446 % with ff and wcs
 passives, past the 1.0 % row, as the sizing study estimated (1.395 % and
