@@ -108,8 +108,10 @@ repository now. A test that does not exist yet has a row in
      - Separate VDDA pin; I1's PMOS long and narrow; budget stated at ff, bcs,
        100 °C, 3.6 V.
      - ``supply`` bench printing each branch beside ``iin_ua``.
-     - branch currents of ``ref_core`` on its schematic in
-       ``doc/reference_core.rst``; the ``supply`` bench of the controller no
+     - ``core_supply`` bench on the extracted blocks of ``ref_core``, with a
+       row for each budget line (``budget_diode``, ``budget_string``,
+       ``budget_amp``, ``budget_startup``); the ``supply`` bench of the
+       controller no
    * - DR-10
      - Calibrating at each supply hides a trip point that moves with VIN.
      - minor

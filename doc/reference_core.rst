@@ -184,6 +184,21 @@ at ss_cold against 0.551 % in 10 °C steps, so the ss_cold drift is uncertain
 by about 0.04 %. The drift at
 ss_cold is 0.04 % above the study's estimate, which took A1 as ideal.
 
+The ``core_supply`` bench starts the extracted blocks from the zero state and
+reads each branch's VDDA current over the last 200 µs of a 1.2 ms run, because
+the operating point does not converge at ss_cold. Its figures at the lock
+corners are listed below in µA, against the budget lines of rows of the
+project's own.
+
+======== ===== ====== ===== ======== =====
+corner   diode string A1    start-up core
+======== ===== ====== ===== ======== =====
+tt       2.800 0.777  0.824 0.009    4.410
+ss_cold  2.652 0.613  0.758 0.000    4.024
+ff_hot   2.941 1.157  0.905 0.059    5.062
+budget   3.0   1.2    1.5   0.1
+======== ===== ====== ===== ======== =====
+
 7 Crossings
 -----------
 

@@ -116,3 +116,26 @@ kit's models (`doc/reference_sizing.rst`). The chosen core is listed below.
 The estimated worst drift is 0.622 % at the lock corners. At the crossings
 ss with bcs passives and ff with wcs passives it is 1.395 % and 1.448 %, past the
 1.0 % row, and those cases stand in `signoff/pending`.
+
+## 7 Benches and rows of the project's own
+
+The benches written so far run on the extracted cells in `signoff run`. They
+are listed below.
+
+| bench | deck | figures | rows |
+|---|---|---|---|
+| `startup` | `benches/startup.sp` | `settle_us`, worst of a 100 µs ramp, a 10 ms ramp and a static supply, all from the zero state | `startup_settle` |
+| `reference` | `benches/reference.sp` | `pm_deg` of the loop broken at A1's output, `drift_pct` over 0 °C to 100 °C | `ref_loop` |
+| `core_supply` | `benches/core_supply.sp` | VDDA current of the reference core by branch | `budget_diode`, `budget_string`, `budget_amp`, `budget_startup` |
+
+Besides the rows of the locked specification, `signoff/eoc.toml` holds the
+rows below.
+
+| row | limit | meaning |
+|---|---|---|
+| `charge_trip` | ≤ 1.5 % | a small cell charged to SETPOINT 63 ends charge within 1.5 % of V(63) |
+| `ref_loop` | ≥ 60° | phase margin of the reference loop |
+| `budget_diode`, `budget_string`, `budget_amp`, `budget_startup` | 3.0, 1.2, 1.5, 0.1 µA | the reference core's share of the input current, by branch |
+
+`make crossings` runs the benches at four further corners
+(`signoff/crossings.toml`); `doc/reference_core.rst` gives the results.
