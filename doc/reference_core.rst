@@ -26,8 +26,9 @@ offset, and MO runs in weak inversion, so it stays saturated with only
 
 A1's bias is a copy of the diode current. The gate of MBN (a stack of sixteen
 0.5/1 µm units, the unit of MD) is tied to VD. MPB mirrors the copy into the
-tail at a ratio of 2. Every current of A1 scales with the core, and the zero
-state needs the injector to leave it.
+tail at a ratio of 2. Every current of A1 scales with the core, and without
+the injector the zero state remains a DC solution. A supply ramp also starts
+the core through the Miller capacitor (section 5).
 
 The start-up is I1 (a 14-unit PMOS stack and an 8-unit NMOS stack, both gated
 by VREF), then I2, then the injector MPI from VDDA into VD.

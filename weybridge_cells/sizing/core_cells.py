@@ -8,8 +8,9 @@ N, P = "nmos", "pmos"
 
 # ---- op-amp A1 ---------------------------------------------------------------
 # The tail is a copy of the diode current (MBN senses the diode node), so
-# every current of A1 scales with the core and the zero state stays a
-# solution that only the injector leaves.
+# every current of A1 scales with the core and the zero state stays a DC
+# solution without the injector. A supply ramp also starts the core through
+# the Miller capacitor, so the injector is not the only way out.
 AMP_PORTS = ["VDDA", "GND", "INP", "INN", "OUT", "NBIAS"]
 AMP = (
     Mos("MBN", N, 0.5, 1.0, "nb",   "NBIAS", "GND",  "GND",  series=16),
