@@ -14,7 +14,7 @@ Two commands do all of the set-up on a fresh machine.
 | command | what it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source and runs `signoff run signoff/eoc.toml` |
-| `make test` | installs the Python packages the tests need (numpy, scipy, pytest) and runs them |
+| `make test` | builds the netlists some tests simulate, installs the Python packages the tests need (numpy, scipy, pytest) and runs them |
 
 The tools below must be on the machine. They are not installed by the project.
 
@@ -43,8 +43,9 @@ The repository is laid out as below.
 | `xschem/` | schematics, and the scripts that type out the regular ones |
 | `layout/` | one Magic Tcl script for each cell |
 | `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
-| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | the reference sizing study and the design review table |
+| `benches/` | ngspice decks that `signoff` runs on the extracted cells |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (deliberate test bugs as patches) |
+| `doc/` | the sizing study, the reference core, the design review table and the CI time budget |
 
 ## 3 Make targets
 
@@ -57,6 +58,7 @@ The Makefile targets are listed below.
 | `schematics` | types out the generated schematics again |
 | `signoff` | `layout`, `netlists`, then `signoff run signoff/eoc.toml` |
 | `check-layout` | the project's own layout check on the built GDS files (run after `layout`) |
+| `crossings` | the benches at four crossing corners, outside CI (`signoff/crossings.toml`) |
 | `sizing` | the reference sizing study, which rewrites `doc/reference_sizing.rst`, the choice in `weybridge_cells/sizing/reference_choice.json`, the layout plans and the generated schematics |
 | `test` | the pytest suite |
 
