@@ -8,6 +8,7 @@
 * branch. The diode and string currents reach VREF through A1's output, so
 * A1's own share is its supply current less the current it sources at OUT.
 vsupply vdda 0 pwl(0 0 100u {vdd})
+vlevel vlevel 0 {vdd}
 vamp_supply vdda vdda_amp 0
 vstart_supply vdda vdda_start 0
 
@@ -46,6 +47,26 @@ let amp_ua = (i_amp_in - i_out) * 1e6
 let startup_ua = i_startup * 1e6
 let core_ua = (i_amp_in + i_startup) * 1e6
 let ripple_mv = (vref_high - vref_low) * 1e3
+
+* A core that did not start, or has not settled, draws little and would meet
+* every budget, so its figures are made to fail.
+let vdd_now = vlevel[0]
+if vref_settled < 0.5 * vdd_now
+  echo "VREF settled at $&vref_settled V, below half the supply"
+  let diode_ua = 1e6
+  let string_ua = 1e6
+  let amp_ua = 1e6
+  let startup_ua = 1e6
+  let core_ua = 1e6
+end
+if ripple_mv > 0.01 * vref_settled * 1e3
+  echo "VREF still moves $&ripple_mv mV over the last 200 us"
+  let diode_ua = 1e6
+  let string_ua = 1e6
+  let amp_ua = 1e6
+  let startup_ua = 1e6
+  let core_ua = 1e6
+end
 echo "i_diode_ua = $&diode_ua"
 echo "i_string_ua = $&string_ua"
 echo "i_amp_ua = $&amp_ua"

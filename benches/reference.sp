@@ -32,7 +32,9 @@ set num_threads=1
 * ---- loop gain at the corner -------------------------------------------------
 op
 let vref_op = v(vref)
+let vdd_op = v(vdda)
 set vref_text = "$&vref_op"
+set vdd_text = "$&vdd_op"
 ac dec 40 1m 1g
 let loop = -v(out) / v(vref)
 let loop_db = db(loop)
@@ -47,6 +49,14 @@ let pm = 180 + phase_cross
 * the row is made to fail.
 if abs(phase_low) > 45
   echo "loop phase at 1 mHz is $&phase_low degrees, not near 0"
+  let pm = -999
+end
+
+* A margin read on a core in its zero state means nothing.
+let vref_at_op = $vref_text
+let vdd_at_op = $vdd_text
+if vref_at_op < 0.5 * vdd_at_op
+  echo "VREF is $&vref_at_op V at the operating point, below half the supply"
   let pm = -999
 end
 echo "pm_deg = $&pm"
