@@ -12,7 +12,7 @@ vlevel vlevel 0 {vdd}
 vamp_supply vdda vdda_amp 0
 vstart_supply vdda vdda_start 0
 
-xamp vdda_amp 0 vd fb out vd ref_amp
+xamp vdda_amp 0 vd fb out vd x ref_amp
 vout out vref 0
 xstart vdda_start 0 vref vd ref_startup
 vstring vref vref_string 0

@@ -11,7 +11,7 @@
 * so the voltage injection alone is accurate to a few percent.
 vsupply vdda 0 {vdd}
 
-xamp vdda 0 vd fb out vd ref_amp
+xamp vdda 0 vd fb out vd x ref_amp
 xstart vdda 0 vref vd ref_startup
 xres vref vd 0 ref_resistor
 xdiode vd 0 ref_diode

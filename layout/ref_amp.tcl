@@ -23,7 +23,7 @@ set y [wb::above $row]
 
 # NMOS mirrors: MN1 (A), MN2 (B), MN3 (C), MN4 (D)
 set row [wb::device_row $nmos 1.0 4.0 1 XABCDDCBAX \
-             {A {da da} B {db db} C {pm da} D {x db}} GND GND 0 $y]
+             {A {da da} B {db db} C {pm da} D {X db}} GND GND 0 $y]
 lappend rows $row
 set y [wb::above $row]
 
@@ -35,20 +35,20 @@ set y [wb::above $row]
 # PMOS on VDDA: output MO (O), tail MPT (T), bias diode MPB (B), mirror MP1 (P), MP2 (Q)
 set outputs [string repeat O 11]
 set row [wb::device_row $pmos 2.0 2.0 1 X${outputs}TBPQT${outputs}X \
-             {O {OUT x} T {tail nb} B {nb nb} P {pm pm} Q {x pm}} VDDA VDDA 0 $y]
+             {O {OUT X} T {tail nb} B {nb nb} P {pm pm} Q {X pm}} VDDA VDDA 0 $y]
 lappend rows $row
 
 # ---- nets --------------------------------------------------------------------
-set nets {nb da db pm x tail OUT INP INN NBIAS GND VDDA}
+set nets {nb da db pm X tail OUT INP INN NBIAS GND VDDA}
 set columns [wb::join_rows $rows $nets -2.0]
 
-# Miller capacitor below the rows, from x to OUT
+# Miller capacitor below the rows, from X to OUT
 set left [expr {-2.0 - [llength $nets] * $::wb::column_pitch - 25.0}]
 set cap [wb::mim_cap XCC 18.0 18.0 $left -30.0]
-wb::tap_column $columns x {*}[dict get $cap top]
+wb::tap_column $columns X {*}[dict get $cap top]
 wb::tap_column $columns OUT {*}[dict get $cap bottom]
 
-foreach net {VDDA GND INP INN OUT NBIAS} {
+foreach net {VDDA GND INP INN OUT NBIAS X} {
     wb::column_pin $columns $net
 }
 foreach row $rows name {bias mirror pair load} {

@@ -96,6 +96,11 @@ foreach net $core_nets {
     wb::pin $net metal4 $left [expr {$ty - $hw}] [expr {$left + 1.0}] [expr {$ty + $hw}]
 }
 
+# ---- probe of A1's output-stage gate -----------------------------------------
+# X is labelled where it already is, on A1's own column, so that a bench can
+# hold the zero state on the extracted core; no wire is added to that node.
+wb::pin X {*}[dict get [dict get $placed ref_amp] X]
+
 # ---- taps as ports -----------------------------------------------------------
 set ladder [dict get $placed ladder_string]
 for {set code 0} {$code < 64} {incr code} {

@@ -25,7 +25,7 @@ BODY_WIDTH = 160
 # ---- cells -------------------------------------------------------------------
 TAPS = [f"T{code}" for code in range(64)]
 SYMBOLS = {
-    "ref_amp":       ["VDDA", "GND", "INP", "INN", "OUT", "NBIAS"],
+    "ref_amp":       ["VDDA", "GND", "INP", "INN", "OUT", "NBIAS", "X"],
     "ref_startup":   ["VDDA", "GND", "SENSE", "INJ"],
     "ref_diode":     ["MD", "GND"],
     "ref_resistor":  ["P", "M", "SUB"],

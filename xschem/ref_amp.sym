@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 100 110 {}
-T {@symname} -50 115 0 0 0.3 0.3 {}
+B 4 -60 -10 100 130 {}
+T {@symname} -50 135 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.2 0.2 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDDA dir=inout}
@@ -28,3 +28,6 @@ T {OUT} -55 74 0 0 0.15 0.15 {}
 L 4 -80 100 -60 100 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=NBIAS dir=inout}
 T {NBIAS} -55 94 0 0 0.15 0.15 {}
+L 4 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=X dir=inout}
+T {X} -55 114 0 0 0.15 0.15 {}

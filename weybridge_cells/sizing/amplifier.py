@@ -182,7 +182,7 @@ def core_lines(corner, inp="vd", inn="fb"):
         f"vdd vdda 0 {corner.vdd:g}",
         "va vdda va 0",
         "vs vdda vs 0",
-        f"xa va 0 {inp} {inn} vref vd ref_amp",
+        f"xa va 0 {inp} {inn} vref vd x ref_amp",
         "xs vs 0 vref vd ref_startup",
         "vdi vd vdx 0",
         "xd vdx 0 ref_diode",
@@ -190,7 +190,7 @@ def core_lines(corner, inp="vd", inn="fb"):
         f"xl vst 0 fb {taps} ladder_string",
         "vr vref vr 0",
         "xr vr vd 0 ref_resistor",
-        f".nodeset v(vref)=2.4 v(vd)=0.9 v(fb)=0.9 v(xa.x)={corner.vdd - 0.75:g} "
+        f".nodeset v(vref)=2.4 v(vd)=0.9 v(fb)=0.9 v(x)={corner.vdd - 0.75:g} "
         f"v(xa.nb)={corner.vdd - 0.75:g} v(xa.pm)={corner.vdd - 0.75:g} v(xa.tail)=2.05 "
         "v(xa.da)=0.65 v(xa.db)=0.65",
     ])
@@ -210,7 +210,7 @@ def operating_point(corner, folder=None):
     folder = Path(folder or BUILD / f"op_{corner.name}")
     probes = [probe(PROBED[name], parameter) for name in PROBED if PROBED[name]
               for parameter in DEVICE_PARAMETERS]
-    nodes = ["v(vref)", "v(vd)", "v(fb)", "v(xa.x)", "v(xs.i1)", "v(xs.i2)",
+    nodes = ["v(vref)", "v(vd)", "v(fb)", "v(x)", "v(xs.i1)", "v(xs.i2)",
              "i(va)", "i(vs)", "i(vdi)", "i(vst)", "i(vr)"]
     diode = ("@n.xd.xma1.nsg13_hv_nmos[gm]", "@n.xd.xma1.nsg13_hv_nmos[gds]")
     text = "\n".join([f"* core operating point {corner.name}"] + library_lines(corner)

@@ -11,7 +11,7 @@ N, P = "nmos", "pmos"
 # every current of A1 scales with the core and the zero state stays a DC
 # solution without the injector. A supply ramp also starts the core through
 # the Miller capacitor, so the injector is not the only way out.
-AMP_PORTS = ["VDDA", "GND", "INP", "INN", "OUT", "NBIAS"]
+AMP_PORTS = ["VDDA", "GND", "INP", "INN", "OUT", "NBIAS", "X"]
 AMP = (
     Mos("MBN", N, 0.5, 1.0, "nb",   "NBIAS", "GND",  "GND",  series=16),
     Mos("MPB", P, 2.0, 2.0, "nb",   "nb",    "VDDA", "VDDA"),
@@ -21,12 +21,12 @@ AMP = (
     Mos("MN1", N, 1.0, 4.0, "da",   "da",    "GND",  "GND",  units=2),
     Mos("MN2", N, 1.0, 4.0, "db",   "db",    "GND",  "GND",  units=2),
     Mos("MN3", N, 1.0, 4.0, "pm",   "da",    "GND",  "GND",  units=2),
-    Mos("MN4", N, 1.0, 4.0, "x",    "db",    "GND",  "GND",  units=2),
+    Mos("MN4", N, 1.0, 4.0, "X",    "db",    "GND",  "GND",  units=2),
     Mos("MP1", P, 2.0, 2.0, "pm",   "pm",    "VDDA", "VDDA"),
-    Mos("MP2", P, 2.0, 2.0, "x",    "pm",    "VDDA", "VDDA"),
-    Mos("MO",  P, 2.0, 2.0, "OUT",  "x",     "VDDA", "VDDA", units=22),
+    Mos("MP2", P, 2.0, 2.0, "X",    "pm",    "VDDA", "VDDA"),
+    Mos("MO",  P, 2.0, 2.0, "OUT",  "X",     "VDDA", "VDDA", units=22),
 )
-AMP_CAPS = (Mim("CC", 18.0, 18.0, "x", "OUT"),)
+AMP_CAPS = (Mim("CC", 18.0, 18.0, "X", "OUT"),)
 
 # ---- start-up ----------------------------------------------------------------
 STARTUP_PORTS = ["VDDA", "GND", "SENSE", "INJ"]

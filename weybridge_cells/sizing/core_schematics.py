@@ -63,10 +63,10 @@ def device_schematic(cell):
 
 # ---- ref_core ----------------------------------------------------------------
 TAPS = [f"T{code}" for code in range(64)]
-CORE_PORTS = ["VDDA", "GND", "VREF", "VD", "FB"] + TAPS
+CORE_PORTS = ["VDDA", "GND", "VREF", "VD", "FB", "X"] + TAPS
 CORE = (
     ("XA1", "ref_amp",       {"VDDA": "VDDA", "GND": "GND", "INP": "VD", "INN": "FB",
-                              "OUT": "VREF", "NBIAS": "VD"}),
+                              "OUT": "VREF", "NBIAS": "VD", "X": "X"}),
     ("XS1", "ref_startup",   {"VDDA": "VDDA", "GND": "GND", "SENSE": "VREF", "INJ": "VD"}),
     ("XR1", "ref_resistor",  {"P": "VREF", "M": "VD", "SUB": "GND"}),
     ("XD1", "ref_diode",     {"MD": "VD", "GND": "GND"}),
