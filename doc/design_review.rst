@@ -124,11 +124,13 @@ repository now. A test that does not exist yet has a row in
 ==============================
 
 A second reading of the plan raised the cases below. No simulation was run
-for them yet, because every part they concern (``rf_supply``,
-``trim_regfile``, ``pass_switch`` and the ``charge`` and ``leakage`` benches)
-is not built yet. Each case held as a reading of the plan, so its rule is
-carried into the part's description in section 3 and the case stands in
-``signoff/pending`` until its bench shows it.
+for them, because the parts they concern (``rf_supply``, ``trim_regfile``,
+``pass_switch`` and the input regulation amplifier) and the benches that would
+show them are not built yet. Each case held as a reading of the plan, so its
+rule is carried into the part's description in section 4 and the case stands
+in ``signoff/pending`` until its bench shows it. The rules below are the plan's
+present fixes. Those of SR-1, SR-3 and SR-6 were changed after the findings of
+section 3.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -143,48 +145,134 @@ carried into the part's description in section 3 and the case stands in
        latches but not at zero, so the clear does not fire and TRIM may wake
        at code 63, which overcharges the cell. An RC clear also fails on a ramp
        of minutes.
-     - The clear is held by level until VRF exceeds the latches' worst-case
-       retention voltage.
-     - ``rf_supply`` with the file, from residual VRF of 0 V to 0.6 V, with fast
-       and very slow ramps; every word reads zero.
+     - The clear is decided from VDDA and VCELL directly. Every word is held
+       at zero while both are below VCLR and released with hysteresis when
+       either rises above it. VCLR lies above the latches' worst-case
+       retention voltage and below 1.2 V at every corner.
+     - ``powerup`` bench from residual VRF of 0 V, 0.3 V and 0.6 V with ramps
+       of 100 µs and 1 s, row ``regfile_wake``. ``wake`` bench for the
+       mismatch samples, row ``regfile_wake_mc``.
    * - SR-2
      - After a dead cell the lowest tap can charge to only 1.28 V, and a host
        running from the cell may never drive WE above a 1.4 V receiver
        threshold.
-     - Write and address inputs recognise a 1.2 V high with VRF up to 3.6 V
-       at every corner.
-     - ``regfile`` bench driving the inputs at 1.2 V.
+     - Every logic input recognises a high from 1.2 V up to VCELL and a low
+       below 0.3 V, with VRF from 1.2 V to 3.6 V, at every corner.
+     - ``regfile`` bench driving the inputs at 1.2 V, row
+       ``regfile_pattern``.
    * - SR-3
      - A current-limited harvester drops VDDA below 3.0 V while the switch
-       conducts, so the reference clamps and the switch cycles; into an empty
+       conducts, so the reference clamps and the switch cycles. Into an empty
        cell VDDA may fall to about 1.2 V.
-     - The switch gate is throttled so that VDDA stays at 3.0 V or above while
-       charging.
-     - ``charge`` bench from current-limited sources of 20 µA to 5 mA, into
-       empty and nearly full cells.
+     - The input regulation amplifier throttles the switch gate so that VDDA
+       stays a headroom of about 0.25 V above VREF while the switch conducts,
+       not at 3.0 V. The switch is held off until the start-up has released.
+     - ``regulation`` bench, row ``input_floor``. ``stiff`` bench, rows
+       ``stiff_input`` and ``stiff_input_mc``. ``charge`` bench, row
+       ``charge_trip``.
    * - SR-4
      - The readback port always drives, so host pull-ups on RD draw tens of
        µA from the cell all night, against 200 nA.
-     - A read-enable input releases all six RD lines when low.
-     - ``leakage`` bench with pull-ups from RD to VCELL counted.
+     - RE releases all six RD lines when low and is pulled down inside the
+       controller.
+     - ``leakage`` bench with 100 kΩ pull-ups from RD to VCELL and RE
+       undriven, row ``cell_leakage``.
    * - SR-5
      - A host in reset leaves WE floating, and a low-threshold receiver may
        read a write, which can put code 63 into TRIM.
-     - WE has a pull-down inside the controller, sized to overcome pin
-       leakage.
-     - ``regfile`` case with the host pins undriven; every code is kept.
+     - WE has a pull-down inside the controller, sized to hold it low against
+       pin leakage.
+     - ``regfile`` bench with the host pins undriven for 10 ms, row
+       ``regfile_idle``.
    * - SR-6
      - Receivers on VRF = 3.6 V with inputs held at a 1.7 V high draw about
        5 µA in all, past the 10 µA input current row.
-     - Receivers draw no static current at a cell-level high, for example a
-       first stage on VCELL followed by a level shifter.
-     - ``supply`` bench with WA, WD and RA at the lowest cell logic high.
+     - Each input's first stage runs from VCELL and is current-limited by a
+       mirror from one bias, and a level shifter follows into VRF. The twelve
+       stages with their bias stay within 20 nA of the cell leakage budget.
+     - ``supply`` bench with the inputs at 1.2 V and at VCELL, row
+       ``input_current``. ``leakage`` bench with the inputs also at 0 V and
+       undriven, row ``cell_leakage``.
 
-3 Rules carried to parts not built yet
+3 Findings on the changed plan
+==============================
+
+The changed plan was reviewed once more for faults between the parts at mode
+changes, at the worst corner and against the budgets. That review worked its
+cases by reading, as the shared design review (``design-review.md``, section
+4) records, and raised the findings DR-11 to DR-14 below. The plan was fixed
+to meet them. Nothing has been simulated for these findings here, because the
+parts they concern are not built. None of their tests exists in the
+repository yet. Each test is a row of ``signoff/eoc.toml`` that stands in
+``signoff/pending``, and the column "exists" names that entry.
+
+.. list-table:: Findings on the changed plan
+   :header-rows: 1
+   :widths: 6 24 8 24 24 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - exists
+   * - DR-11
+     - A throttle point set at a fixed fraction of VREF, which is not trimmed
+       and spreads 10 % over the lock corners, either throttles a stiff 3.0 V
+       input off, so the cell never charges, or lets VDDA fall to 2.70 V.
+     - serious
+     - The throttle keeps VDDA a headroom ΔV of about 0.25 V above VREF.
+       With the highest VREF of 2.705 V the throttle point stays below
+       2.98 V. The ladder and comparator keep their accuracy down to the
+       lowest throttle point of about 2.5 V.
+     - ``stiff`` bench at every corner and for 40 samples, rows
+       ``stiff_input`` and ``stiff_input_mc``. ``regulation`` bench, row
+       ``input_floor``. ``setpoint`` bench judged at the throttle point.
+     - no, pending as ``eoc:spec:stiff_input``, ``eoc:spec:stiff_input_mc``,
+       ``eoc:spec:input_floor`` and ``eoc:spec:setpoint_error``
+   * - DR-12
+     - With VCELL at 1.50 V and VDDA falling slowly through it, neither
+       selector device conducts and VRF sags to about 1.0 V. A clear taken
+       from VRF fires, and TRIM = 0 then sets VSET below the cell.
+     - serious
+     - The clear is decided from VDDA and VCELL directly, and the latches
+       retain their codes at the lowest VRF of the dead zone.
+     - ``powerup`` bench with VCELL at 1.3 V, 1.5 V and 1.952 V and VDDA
+       ramped through it over 1 s each way, row ``regfile_dusk``.
+     - no, pending as ``eoc:spec:regfile_dusk``
+   * - DR-13
+     - At 85 °C with VCELL at 1.952 V, first stages on VCELL draw 10 nA to
+       25 nA each at a 1.2 V high and 50 nA to 80 nA each with the input
+       floating, up to 0.8 µA against 200 nA. The supply bench measured VDDA
+       only.
+     - serious
+     - Each first stage is current-limited by a mirror from one bias on
+       VCELL, and the twelve stages with their bias stay within 20 nA.
+     - ``leakage`` bench with the inputs at 0 V, 1.2 V, VCELL and undriven,
+       counting the whole VCELL current, row ``cell_leakage``.
+     - no, pending as ``eoc:spec:cell_leakage``
+   * - DR-14
+     - 5 mA into a cell of a few nF rises at 1.7 V/µs, so the comparator
+       overshoots by about 10 % and ``charge_trip`` cannot be met within the
+       10 µA input current. Such a cell also fills in 1 µs, so the regulation
+       loop is never exercised.
+     - serious
+     - The least cell capacitance is 47 µF with 20 Ω series resistance
+       (106 V/s at 5 mA). Trip runs start 20 mV below the set point and are
+       judged on the cell's inner voltage. Empty-cell runs of 10 ms with the
+       smallest VIN capacitor test the headroom and the loop's stability. The
+       comparator delay at 106 V/s is a line of the set-point budget.
+     - ``charge`` and ``regulation`` benches at every corner and source, rows
+       ``charge_trip`` and ``input_floor``.
+     - no, pending as ``eoc:spec:charge_trip`` and ``eoc:spec:input_floor``
+
+4 Rules carried to parts not built yet
 ======================================
 
-The parts below are not built yet. Their rules from the findings above are
-listed here so that each part is designed to them.
+The parts below are not built yet. Their rules from the cases and findings
+above are listed here so that each part is designed to them. Where the plan
+changed a rule after the findings of section 3, only the present rule is
+given.
 
 .. list-table:: Rules for parts not built yet
    :header-rows: 1
@@ -193,11 +281,36 @@ listed here so that each part is designed to them.
    * - part
      - rules
    * - ``rf_supply``
-     - Power-on clear held by level until VRF exceeds the latches' worst-case
-       retention voltage (SR-1).
+     - The clear is decided from VDDA and VCELL directly, not from VRF. Every
+       word is held at zero while both are below VCLR and released with
+       hysteresis, and VCLR lies above the latches' worst-case retention
+       voltage and below 1.2 V at every corner (SR-1, DR-12).
    * - ``trim_regfile``
-     - Inputs recognise a 1.2 V high with VRF up to 3.6 V (SR-2); read-enable
-       input RE releases RD[5:0] when low (SR-4); internal pull-down on WE
-       (SR-5); receivers without static current at a cell-level high (SR-6).
-   * - ``pass_switch`` and ``eoc_comparator``
-     - Gate throttled to hold VDDA at 3.0 V or above while charging (SR-3).
+     - The latches retain their codes at the lowest VRF of the selector's dead
+       zone (DR-12). Every logic input recognises a high from 1.2 V up to
+       VCELL with VRF from 1.2 V to 3.6 V (SR-2). RE releases RD[5:0] when
+       low, and WE and RE have pull-downs inside (SR-4, SR-5). Each first
+       stage runs from VCELL, current-limited by a mirror from one bias, with
+       a level shifter into VRF, and the twelve stages with their bias draw at
+       most 20 nA at 85 °C (SR-6, DR-13).
+   * - ``pass_switch`` and the input regulation amplifier
+     - The amplifier sinks gate current so that VDDA stays a headroom ΔV of
+       about 0.25 V above VREF while the switch conducts, not at 3.0 V, and a
+       stiff 3.0 V input leaves the gate within 50 mV of VDDA (SR-3, DR-11).
+       The loop is stable, with the overshoot of VDDA inside the headroom, for
+       sources of 20 µA to 5 mA into cells from 0 V to the top set point with
+       the smallest VIN capacitor (DR-14).
+   * - ``eoc_comparator``
+     - The input range covers 1.70 V to 1.96 V with VDDA at the lowest
+       throttle point of about 2.5 V at ss and 0 °C (DR-11). The delay at
+       106 V/s is at most 5 µs, its line of the set-point budget (DR-14).
+   * - ``trim_ladder``
+     - VSET keeps its accuracy with VDDA down to the lowest throttle point of
+       about 2.5 V (DR-11).
+   * - ``charge`` and ``regulation`` benches
+     - The ``charge`` bench charges a 47 µF, 20 Ω cell with a 2 µA
+       self-discharge from 20 mV below SETPOINT 63 and 0, from current-limited
+       sources of 20 µA, 500 µA and 5 mA, and judges the cell's inner voltage
+       when charging stops. The ``regulation`` bench charges an empty 47 µF
+       cell for 10 ms from each source with the smallest VIN capacitor
+       (SR-3, DR-14).
