@@ -25,7 +25,11 @@ xstring vref_string 0 fb
 + t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58
 + t59 t60 t61 t62 t63 ladder_string
 
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18
+* KLU in place of the default sparse solver, whose factorisation takes most of
+* the time on the RC-extracted netlists (minutes for one operating point at
+* ss_cold). Both solvers gave the same figures on these netlists
+* (doc/reference_core.rst, section 6).
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18 klu
 
 * The operating point is taken at the end of a start-up from the zero state,
 * averaged over the last 200 us, because ngspice's operating point does not

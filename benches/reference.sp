@@ -24,7 +24,11 @@ xstring vref 0 fb
 vinject vref out dc 0 ac 1
 
 .nodeset v(vref)=2.4 v(out)=2.4 v(vd)=0.9 v(fb)=0.9
-.option reltol=1e-6
+* KLU in place of the default sparse solver, whose factorisation takes most of
+* the time on the RC-extracted netlists (minutes for one operating point at
+* ss_cold). Both solvers gave the same figures on these netlists
+* (doc/reference_core.rst, section 6).
+.option reltol=1e-6 klu
 
 .control
 set num_threads=1

@@ -25,7 +25,11 @@ bhold_vd   vd   0 i = v(hold) * 1e-3 * v(vd)
 bhold_fb   fb   0 i = v(hold) * 1e-3 * v(fb)
 bhold_x    x    0 i = v(hold) * 1e-3 * (v(x) - v(vdda))
 
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18
+* KLU in place of the default sparse solver, whose factorisation takes most of
+* the time on the RC-extracted netlists (minutes for one operating point at
+* ss_cold). Both solvers gave the same figures on these netlists
+* (doc/reference_core.rst, section 6).
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18 klu
 
 .control
 set num_threads=1
@@ -46,6 +50,11 @@ set vref_fast_end = "$&vref_end"
 set settle_fast = "$&settle_fast"
 
 * ---- 10 ms ramp --------------------------------------------------------------
+* A1's bias node nb is the weak point of this case. On the schematic netlists
+* a copy with MPB at twice its length stopped here with a timestep too small
+* on nb at tt 3.0 V and ss_cold 3.6 V, while the clean core and a copy with
+* MN1 at twice its width ran through at all six points. A stop voids the run,
+* so the row fails rather than passes.
 alter @vsupply[pwl] = [ 0 0 10m $vdd_now ]
 tran 10u 11.5m 0 10u uic
 let ramp_end = 10m
