@@ -2,7 +2,9 @@
 # Makefile          Layouts, netlists, sign-off and tests
 # ------------------------------------------------------------------------------
 
-PYTHON      ?= python3
+HOST_PYTHON ?= python3
+VENV        := build/venv
+PACKAGES    := numpy scipy pytest klayout
 PRODUCT     := ref_diode ref_resistor ladder_string ref_startup ref_amp ref_core
 PRIMITIVES  := prim_pair_a prim_pair_b prim_mirror_a prim_mirror_b prim_rows_a prim_ladder_a prim_ladder_b prim_cap_a prim_cap_b \
                prim_bitcell_a prim_bitcell_b
@@ -10,20 +12,39 @@ CELLS       := $(PRODUCT) $(PRIMITIVES)
 GENERATED   := xschem/gen_device_schematics.py xschem/gen_resistor_schematics.py \
                xschem/gen_symbols.py xschem/gen_bitcell_schematics.py
 
-.PHONY: all layout netlists schematics signoff crossings test check-layout sizing clean
+# The project's Python runs in build/venv unless PYTHON is given. The venv is
+# an order-only prerequisite, because signoff copies build/ with new file times
+# and must not reinstall it in the copy.
+ifeq ($(origin PYTHON),undefined)
+PYTHON      := $(VENV)/bin/python
+READY       := $(VENV)/installed
+endif
+
+.PHONY: all venv layout netlists schematics signoff crossings test check-layout sizing clean
 
 all: layout netlists
 
+# ---- Python environment ------------------------------------------------------
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	@command -v $(HOST_PYTHON) >/dev/null || { echo "make: $(VENV) needs $(HOST_PYTHON), which is not on PATH"; exit 1; }
+	@$(HOST_PYTHON) -c "import ensurepip" 2>/dev/null || \
+	    { echo "make: $(VENV) needs python3-venv for $(HOST_PYTHON) (apt-get install python3-venv)"; exit 1; }
+	$(HOST_PYTHON) -m venv --clear $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
+
 # ---- layouts -----------------------------------------------------------------
-layout:
+layout: | $(READY)
 	$(PYTHON) -m weybridge_cells.layout $(CELLS)
 
 # ---- schematics and netlists -------------------------------------------------
-schematics:
+schematics: | $(READY)
 	for script in $(GENERATED); do $(PYTHON) $$script || exit 1; done
 	$(PYTHON) -m weybridge_cells.sizing.core_schematics
 
-netlists:
+netlists: | $(READY)
 	$(PYTHON) -m weybridge_cells.netlist $(CELLS)
 
 # ---- sign-off ----------------------------------------------------------------
@@ -33,18 +54,17 @@ signoff: layout netlists
 crossings: layout netlists
 	signoff run signoff/crossings.toml --only spec
 
-check-layout:
+check-layout: | $(READY)
 	$(PYTHON) -m weybridge_cells.checks.layout_check $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 # ---- analysis ----------------------------------------------------------------
-sizing:
+sizing: | $(READY)
 	$(PYTHON) -m weybridge_cells.sizing.reference
 	$(PYTHON) -m weybridge_cells.sizing.plans
 	$(MAKE) schematics
 
 # ---- tests -------------------------------------------------------------------
-test: netlists
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+test: netlists | $(READY)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -14,17 +14,28 @@ Two commands do all of the set-up on a fresh machine.
 | command | what it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source and runs `signoff run signoff/eoc.toml` |
-| `make test` | builds the netlists some tests simulate, installs the Python packages the tests need (numpy, scipy, pytest) and runs them |
+| `make test` | builds the netlists some tests simulate and runs the pytest suite |
 
-The tools below must be on the machine. They are not installed by the project.
+Both commands first make a virtual environment in `build/venv` from the
+machine's `python3` and install the Python packages of the project there
+(numpy, scipy, pytest and klayout). This is done once, and `make clean` removes
+it with the rest of `build/`. Every target that runs the project's Python uses
+`build/venv/bin/python`, unless another interpreter that already holds these
+packages is given as `PYTHON=...`.
+
+The tools below must be on the machine. They are not installed by the project,
+except that `.ci/run` installs python3-venv with apt-get where it is missing.
+`.ci/run` checks the others first and stops with a message naming any that is
+missing.
 
 | tool | used for |
 |---|---|
+| `python3` with its `venv` module (Debian package `python3-venv`) | making `build/venv` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
 | Magic | layouts, through the primitives in `weybridge_cells/primitives/` |
 | xschem | schematics and their netlists |
 | ngspice | the sizing study and the benches |
-| KLayout (Python module `klayout`) | the project's own layout check and GDS fix-ups |
+| KLayout | the DRC in `signoff` (the Python module `klayout` comes from `build/venv`) |
 | the IHP SG13G2 process kit in `$PDK_ROOT/ihp-sg13g2` | devices, rules and models |
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means the design is signed
@@ -53,6 +64,7 @@ The Makefile targets are listed below.
 
 | target | action |
 |---|---|
+| `venv` | makes `build/venv` and installs the Python packages in it, once, ahead of any target that needs them |
 | `layout` | runs each `layout/CELL.tcl` in Magic and writes `build/gds/CELL.gds` |
 | `netlists` | netlists each `xschem/CELL.sch` into `build/netlists/CELL.spice` |
 | `schematics` | types out the generated schematics again |
