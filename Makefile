@@ -2,6 +2,7 @@
 # Makefile          Layouts, netlists, sign-off and tests
 # ------------------------------------------------------------------------------
 
+PDK_ROOT    ?= /opt/pdk
 HOST_PYTHON ?= python3
 VENV        := build/venv
 PACKAGES    := numpy scipy pytest klayout
@@ -19,6 +20,8 @@ ifeq ($(origin PYTHON),undefined)
 PYTHON      := $(VENV)/bin/python
 READY       := $(VENV)/installed
 endif
+
+export PDK_ROOT
 
 .PHONY: all venv layout netlists schematics signoff crossings test check-layout sizing clean
 
@@ -65,7 +68,7 @@ sizing: | $(READY)
 
 # ---- tests -------------------------------------------------------------------
 test: netlists | $(READY)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rs
 
 clean:
 	rm -rf build spec
