@@ -93,14 +93,12 @@ repository now. A test that does not exist yet has a row in
      - A fast ramp may start the loop without the injector, so the
        open-injector fault could pass.
      - serious
-     - ``startup`` bench adds a 10 ms ramp and an all-zero operating point and
-       prints the worst case.
+     - ``startup`` bench adds a 10 ms ramp, a static supply from all nodes at
+       0 V, and the zero state itself (VREF, VD and FB at 0 V, X at VDDA)
+       held to 300 µs and faded out, and prints the worst case.
      - Open-injector fault at tt, ss_cold and ff_hot.
-     - bench yes (``benches/startup.sp``, three cases from the zero state,
-       worst printed; the clean core settles in about 2 µs at every lock
-       corner and supply); the fault patch exists but is not caught, because
-       the core starts without MPI at every corner (listed in
-       ``signoff/pending``)
+     - yes, bench and fault (``open_injector`` in ``signoff/eoc.toml``, caught
+       at every lock corner and supply, section 5)
    * - DR-9
      - The supply bench counted the charge current, and I1's PMOS conducts in
        normal operation.
@@ -119,6 +117,90 @@ repository now. A test that does not exist yet has a row in
      - A copy with a supply-dependent comparator offset must fail
        ``setpoint_error``.
      - no
+
+1.1 Runs behind DR-8
+--------------------
+
+Every ramp of the ``startup`` bench starts the core without MPI, because X has
+no driver while A1 is unbiased and the Miller capacitor couples it towards
+VREF, so MO conducts. The bench therefore holds the zero state through
+bench-only 1 mS conductances with VDDA static, fades them out between 300 µs
+and 310 µs, and times the settling from 310 µs. X is a port of ``ref_amp`` and
+is labelled in the top cell of ``ref_core``, so the same case reaches it on the
+schematic, the extracted and the patched netlists.
+
+The figures below come from ``signoff sim signoff/eoc.toml startup -j 6 --at
+vdd=3.0,3.6`` on scratch copies of the project, one clean and one with
+``tests/faults/open_injector.patch`` applied, on RC-extracted layouts. VREF is
+the final value of the held case, 1.5 ms after the release.
+
+.. list-table:: Held zero state, clean and open-injector copies
+   :header-rows: 1
+
+   * - corner
+     - VDDA (V)
+     - clean VREF (V)
+     - clean settling of the held case (µs)
+     - patched VREF (mV)
+   * - tt
+     - 3.0, 3.6
+     - 2.377, 2.377
+     - 1.79, 1.76
+     - 0.000, 0.012
+   * - ss_cold
+     - 3.0, 3.6
+     - 2.485, 2.485
+     - 1.94, 1.83
+     - −0.005, −0.005
+   * - ff_hot
+     - 3.0, 3.6
+     - 2.254, 2.254
+     - 2.05, 2.00
+     - 0.547, 0.785
+
+The patched copy never leaves the zero state, so its ``settle_us`` is the
+bench's never value (10⁶ µs) at all six points, while its three ramp cases
+still settle in about 2 µs. The fault is entered as ``open_injector`` with
+``fails = "spec:startup_settle"``, and ``signoff run signoff/eoc.toml``
+catches it (section 5).
+
+1.2 Mutations that no locked row caught
+---------------------------------------
+
+Two mutations of the reference core passed every row before the held zero
+state and the row ``core_drift`` were added. Each was applied as a patch to a
+scratch copy, in the device table, the generated schematic and the layout,
+and run on the RC-extracted layout with ``signoff sim``.
+
+.. list-table:: Mutations of the reference core
+   :header-rows: 1
+
+   * - mutation
+     - effect
+     - figures (tt, ss_cold, ff_hot)
+     - caught by
+   * - MN3 of A1 at twice its width (``tests/faults/mn3_wide.patch``)
+     - systematic offset of A1; VREF 2.262 V, 2.383 V and 2.104 V, 4 % to 7 %
+       below the clean core
+     - ``drift_pct`` 1.893, 1.940 and 1.851 % (``reference`` bench); the
+       phase margin stays at 67 to 75°
+     - ``core_drift`` (at most 0.8 %), fault ``mn3_wide``
+   * - gates of MI1N tied to VDDA (``tests/faults/mi1n_gate_vdda.patch``)
+     - I1's output is held low, so MPI never turns on, and the ramps still
+       start the core through the Miller capacitor
+     - held case VREF 0.004, 0.018, −0.001, 0.000, 0.556 and 0.798 mV at
+       3.0 V and 3.6 V; ``settle_us`` 10⁶ µs at all six points
+     - ``startup_settle`` through the held zero state, fault
+       ``mi1n_gate_vdda``
+
+Both fail at every lock corner and supply, so both are entered as faults of
+the project's own. Two further mutations were run on the schematic netlists
+only. MN1 at twice its width moved VREF by about +5 % and gave a drift of
+1.792 %, 1.571 % and 2.079 % at tt, ss_cold and ff_hot, so ``core_drift`` catches it too; it
+is not entered as a fault. MPB at twice its length stopped the 10 ms ramp of
+the ``startup`` bench with a timestep too small on A1's bias node nb at tt,
+3.0 V and ss_cold, 3.6 V, which voids those runs. The clean core has not
+stopped there, and the bench notes it.
 
 2 Cases from the second review
 ==============================

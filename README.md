@@ -99,13 +99,13 @@ Each primitive is also built at two parameter points as a cell of its own
 ## 5 Cells
 
 The cells below are laid out and listed in `signoff/eoc.toml`, which checks
-each in DRC, LVS and extraction. `signoff/pending` lists the cells of the
-controller that are not built yet.
+each in DRC, LVS and extraction with wire resistance (`parasitics = "rc"`).
+`signoff/pending` lists the cells of the controller that are not built yet.
 
 | cell | contents | ports |
 |---|---|---|
-| `ref_core` | the blocks below, joined on Metal4 tracks in a channel above them | VDDA, GND, VREF, VD, FB, T0 to T63 |
-| `ref_amp` | A1: bias stack, NMOS mirrors, PMOS input pair, PMOS load and output rows, 18 × 18 µm Miller capacitor | VDDA, GND, INP, INN, OUT, NBIAS |
+| `ref_core` | the blocks below, joined on Metal4 tracks in a channel above them | VDDA, GND, VREF, VD, FB, X, T0 to T63 |
+| `ref_amp` | A1: bias stack, NMOS mirrors, PMOS input pair, PMOS load and output rows, 18 × 18 µm Miller capacitor | VDDA, GND, INP, INN, OUT, NBIAS, X |
 | `ref_startup` | I1 as two series stacks, I2, injector MPI | VDDA, GND, SENSE, INJ |
 | `ref_diode` | MD with two dummies on each side and a substrate ring | MD, GND |
 | `ref_resistor` | R as 13 rppd units and one rhigh unit in series | P, M, SUB |
@@ -113,7 +113,9 @@ controller that are not built yet.
 
 Each block of `ref_core` is drawn by its own layout script and placed as a
 whole (`wb::draw_block`, `wb::place_block`), so the block and the core stay the
-same drawing.
+same drawing. X, the gate of A1's output device, is a port only so that the
+start-up bench can hold the zero state; it is labelled on A1's own column and
+carries no added wire.
 
 ## 6 Reference sizing
 
@@ -138,8 +140,8 @@ are listed below.
 
 | bench | deck | figures | rows |
 |---|---|---|---|
-| `startup` | `benches/startup.sp` | `settle_us`, worst of a 100 µs ramp, a 10 ms ramp and a static supply, all from the zero state | `startup_settle` |
-| `reference` | `benches/reference.sp` | `pm_deg` of the loop broken at A1's output, `drift_pct` over 0 °C to 100 °C | `ref_loop` |
+| `startup` | `benches/startup.sp` | `settle_us`, worst of a 100 µs ramp, a 10 ms ramp and a static supply from all nodes at 0 V, and the zero state held to 300 µs and released with VDDA static | `startup_settle` |
+| `reference` | `benches/reference.sp` | `pm_deg` of the loop broken at A1's output, `drift_pct` over 0 °C to 100 °C | `ref_loop`, `core_drift` |
 | `core_supply` | `benches/core_supply.sp` | VDDA current of the reference core by branch | `budget_diode`, `budget_string`, `budget_amp`, `budget_startup` |
 
 Besides the rows of the locked specification, `signoff/eoc.toml` holds the
@@ -147,9 +149,31 @@ rows below.
 
 | row | limit | meaning |
 |---|---|---|
-| `charge_trip` | ≤ 1.5 % | a small cell charged to SETPOINT 63 ends charge within 1.5 % of V(63) |
+| `charge_trip` | ≤ 1.5 % | a 47 µF, 20 Ω cell charged from 20 mV below SETPOINT 63 and 0 by sources of 20 µA, 500 µA and 5 mA ends charge within 1.5 % of the set point |
+| `input_floor` | ≥ 0.20 V | lowest VDDA − VREF while the switch conducts, empty-cell runs of 10 ms |
+| `stiff_input`, `stiff_input_mc` | ≤ 50 mV | switch gate below VDDA with a stiff 3.0 V input and the cell at 1.93 V |
+| `regfile_wake`, `regfile_wake_mc` | 0 errors | the file wakes at code zero from residual VRF of 0 V to 0.6 V |
+| `regfile_dusk` | 0 errors | codes kept while VDDA passes through VCELL at dusk and dawn |
+| `regfile_idle` | 0 errors | codes kept with the host pins undriven for 10 ms |
+| `core_drift` | ≤ 0.8 % | VREF peak to peak over 0 °C to 100 °C, the drift share of the set-point budget |
 | `ref_loop` | ≥ 60° | phase margin of the reference loop |
 | `budget_diode`, `budget_string`, `budget_amp`, `budget_startup` | 3.0, 1.2, 1.5, 0.1 µA | the reference core's share of the input current, by branch |
 
 `make crossings` runs the benches at four further corners
 (`signoff/crossings.toml`); `doc/reference_core.rst` gives the results.
+
+## 8 Faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` plants in a copy of
+the project, rebuilds, and expects to be caught. The faults entered in
+`signoff/eoc.toml` are listed below. The undersized-diode and
+shorted-segment faults of the specification wait for their benches and stand
+in `signoff/pending`.
+
+| fault | patch | caught by |
+|---|---|---|
+| guard-ring spacing cut | `guard_ring_spacing.patch` | `drc` |
+| deleted guard ring | `guard_ring_deleted.patch` | `make check-layout` |
+| open injector | `open_injector.patch` | `startup_settle`, through the held zero state |
+| MN3 of A1 at twice its width | `mn3_wide.patch` | `core_drift` |
+| gates of I1's NMOS tied to VDDA | `mi1n_gate_vdda.patch` | `startup_settle`, through the held zero state |
