@@ -98,7 +98,7 @@ repository now. A test that does not exist yet has a row in
        held to 300 µs and faded out, and prints the worst case.
      - Open-injector fault at tt, ss_cold and ff_hot.
      - yes, bench and fault (``open_injector`` in ``signoff/eoc.toml``, caught
-       at every lock corner and supply, section 5)
+       at every lock corner and supply, section 1.1)
    * - DR-9
      - The supply bench counted the charge current, and I1's PMOS conducts in
        normal operation.
@@ -161,8 +161,9 @@ the final value of the held case, 1.5 ms after the release.
 The patched copy never leaves the zero state, so its ``settle_us`` is the
 bench's never value (10⁶ µs) at all six points, while its three ramp cases
 still settle in about 2 µs. The fault is entered as ``open_injector`` with
-``fails = "spec:startup_settle"``, and ``signoff run signoff/eoc.toml``
-catches it (section 5).
+``fails = "spec:startup_settle"``. A whole ``signoff run signoff/eoc.toml`` of
+commit b354ce2 caught it, with ``settle_us`` at 10⁶ µs at all six points, and
+caught both mutations of section 1.2 in the same way.
 
 1.2 Mutations that no locked row caught
 ---------------------------------------

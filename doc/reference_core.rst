@@ -90,73 +90,77 @@ distributed R are left out of the hand model. Every simulated margin is above
 4 Start-up
 ----------
 
-The startup bench (benches/startup.sp) runs one core through three cases from
-the all-zero state: the row's 100 µs VDDA ramp, a 10 ms ramp, and VDDA brought
-to its level in 1 µs and held there for 1.5 ms. The last case stands for the
-operating point from the zero state with VDDA static. ngspice's own fallback
-for a failed operating point is not used, because it stops after 10 µs of
-transient and takes each source's transient value. The earlier failure at
-ss_cold, 3.0 V came from that fallback, which ran with the static supply at
-0 V. The zero state is not a DC solution of the clean core there. In an
-operating point of a scratch deck (not kept) with VREF forced to 0 V, MPI pulls
-VD to 1.38 V and A1 sources 1.49 mA into VREF.
+The startup bench (benches/startup.sp) runs one core through four cases. The
+first three start from all nodes at 0 V: the row's 100 µs VDDA ramp, a 10 ms
+ramp, and VDDA brought to its level in 1 µs and held there for 1.5 ms, which
+stands for the operating point from that state. ngspice's own fallback for a
+failed operating point is not used, because it stops after 10 µs of transient
+and takes each source's transient value.
 
-The results below were made by ``signoff sim signoff/eoc.toml startup
---schematic -j 3 --at vdd=3.0,3.6`` on a copy of the tracked files. The figure
-is settle_us, the worst of the three cases, and every case ends at the VREF
-given.
+In none of those three cases does the loop need MPI. X has no driver while A1
+is unbiased, so a start with X at 0 V turns MO fully on, and a ramp couples X
+towards VREF through the Miller capacitor. The fourth case therefore holds the
+zero state itself. With VDDA static, bench-only conductances of 1 mS hold
+VREF, VD and FB at 0 V and X at VDDA until 300 µs, and fade out by 310 µs.
+Its settling is timed from 310 µs. A hard switch in place of the fading
+conductances stopped ngspice with a timestep too small on A1's bias node nb,
+so the fade is smooth. X is a port of ``ref_amp`` and is labelled on A1's own
+column in the top cell of ``ref_core``, with no wire added to the node.
 
-======== ====== ========= ========
-corner   VDDA   settle_us VREF
-======== ====== ========= ========
-tt       3.0    1.81      2.376 V
-tt       3.6    2.01      2.376 V
-ss_cold  3.0    2.31      2.484 V
-ss_cold  3.6    1.92      2.484 V
-ff_hot   3.0    1.64      2.253 V
-ff_hot   3.6    2.29      2.253 V
-======== ====== ========= ========
+A case counts as settled only when its final VREF is above half the supply,
+all four cases end within 1 % of each other, and the static and held cases
+move by less than 0.1 % over their last 300 µs. Otherwise its settling time is
+10⁶ µs, which fails the row.
 
 5 Open-injector fault
 ---------------------
 
-The patch tests/faults/open_injector.patch disconnects the drain of MPI in the
-device table and in the layout. With the same command on the patched copy,
-the row is still met at every corner and supply (1.51 µs to 2.47 µs), so the
-bench does not catch the fault.
-
-The core starts without MPI because A1 is not biased in the zero state, and
-node X then has no pull-up. During any supply ramp the Miller capacitor holds
-X near VREF, MO conducts, and VREF follows VDDA until the loop takes over.
-Near zero the loop feedback is positive, because MD is off
-and VD follows VREF. In scratch decks (not kept), with VREF, VD and FB held
-at 0 V by .ic at a static supply, an operating point of the patched core was found with X at VDDA. Released from
-it, the patched core stays below 2.5 mV for 1.5 ms (tt 3.6 V, ff_hot 3.0 V
-and 3.6 V) while the clean core settles in about 2 µs. That held operating
-point does not converge in ngspice at ss_cold or at tt, 3.0 V, so it is not a
-case of the bench.
+The patch ``tests/faults/open_injector.patch`` disconnects the drain of MPI in
+the device table, the generated schematic and the layout. The three cases from
+all nodes at 0 V still settle in about 2 µs on the patched copy. In the held
+case the patched core stays at the zero state, with VREF below 1 mV for the
+1.5 ms after the release at every lock corner and supply, so ``settle_us``
+is 10⁶ µs there and ``startup_settle`` fails. The figures of both copies are
+given in ``doc/design_review.rst`` (section 1.1). The fault is entered as
+``open_injector`` in ``signoff/eoc.toml``, and every ``signoff run`` catches
+it at all six points.
 
 6 Extracted core
 ----------------
 
 ``ref_core`` is laid out from its blocks (``layout/ref_core.tcl``) and passes
-DRC, LVS and extraction in ``signoff run signoff/eoc.toml``. The figures below
-come from that run and from ``signoff sim signoff/eoc.toml reference --corner
-C`` on the extracted blocks.
+DRC, LVS and extraction with wire resistance (``parasitics = "rc"``) in
+``signoff run signoff/eoc.toml``. Unless another run is named, the figures
+below come from one such run of commit b354ce2 on an 8-core machine
+(``build/signoff/eoc/spec/values.csv`` and the run logs).
 
-The start-up row on the extracted ``ref_core`` is listed below
-(``build/signoff/eoc/spec/values.csv``).
+The benches use ngspice's KLU solver. On the RC netlists the default sparse
+solver spent most of its time in factorisation, and one operating point of the
+reference bench at ss_cold took 41 s (1,299 iterations) in a copy of that
+run's deck. The whole ``reference`` session there took about 11 minutes
+against 25 s with KLU. The sparse solver's figures come from a whole run of
+commit 244e756, and KLU was run on copies of the same decks and extracted
+netlists at every lock corner. The
+figures of the ``reference`` and ``core_supply`` benches agreed to the printed
+digits, except the phase margin at ss_cold (74.927° against 74.913°). The
+``startup`` settling times differed by at most 0.92 % (2.261 µs against
+2.282 µs at ff_hot, 3.6 V).
 
-======== ====== ===============
-corner   VDDA   settle_us (µs)
-======== ====== ===============
-tt       3.0    1.87
-tt       3.6    2.01
-ss_cold  3.0    1.82
-ss_cold  3.6    2.01
-ff_hot   3.0    2.02
-ff_hot   3.6    2.20
-======== ====== ===============
+The start-up row on the extracted ``ref_core`` is listed below. The worst
+figure is the larger of the static and held cases, because both ramps settle
+before the ramp ends.
+
+======== ====== ========== ========== =========
+corner   VDDA   static     held       VREF
+                (µs)       (µs)       (V)
+======== ====== ========== ========== =========
+tt       3.0    1.15       1.78       2.377
+tt       3.6    1.96       1.78       2.377
+ss_cold  3.0    1.94       1.94       2.485
+ss_cold  3.6    1.89       1.83       2.485
+ff_hot   3.0    1.99       2.06       2.254
+ff_hot   3.6    2.28       2.00       2.254
+======== ====== ========== ========== =========
 
 The ``reference`` bench places the blocks one by one and breaks the loop at
 A1's output with a series source, where both feedback paths pass. Its figures
@@ -167,36 +171,33 @@ are listed below beside the ideal-amplifier drift of the sizing study
 corner   loop (dB) crossover phase      drift (%) study drift (%)
                    (kHz)     margin (°)
 ======== ========= ========= ========== ========= ==============
-tt       109.6     299       72.5       0.498     0.497
-ss_cold  107.5     279       69.6       0.551     0.509
-ff_hot   106.4     280       78.7       0.622     0.622
+tt       109.6     301       77.1       0.496     0.497
+ss_cold  107.5     282       74.9       0.514     0.509
+ff_hot   106.4     282       81.7       0.620     0.622
 ======== ========= ========= ========== ========= ==============
 
-The margin is 3 to 7 degrees below the schematic figures of section 3. Those
-were taken on the schematic devices with the loop broken at A1's gates, so
-both the break point and the extracted wiring differ; the cause of the gap was
-not separated.
-
-At ss_cold every operating point of the bench, at the corner and in the
-temperature sweep, converges only through ngspice's transient fallback, while
-tt and ff_hot converge directly. The corner's VREF (2.485 V) equals the final
-value of the start-up bench there. A trial sweep in 2 °C steps gave 0.513 %
-at ss_cold against 0.551 % in 10 °C steps, so the ss_cold drift is uncertain
-by about 0.04 %. The drift at
-ss_cold is 0.04 % above the study's estimate, which took A1 as ideal.
+The drift is held by the row ``core_drift`` to 0.8 %, the drift share of the
+set-point budget. With the C-only extraction of the earlier runs the margins
+were 72.5°, 69.6° and 78.7°, and the RC netlists give 3° to 5° more, close to
+the schematic figures of section 3. The cause of that shift was not
+separated. The ss_cold drift of the C-only runs (0.551 %) came from operating
+points that converged only through ngspice's transient fallback, and a trial
+sweep in 2 °C steps gave 0.513 % then. With the RC netlists and KLU the sweep
+gives 0.514 %. The operating point at ss_cold still converges only through
+the transient fallback with KLU, and its VREF (2.4857 V) lies 1.65 mV above
+the sparse solver's direct solution (2.4841 V).
 
 The ``core_supply`` bench starts the extracted blocks from the zero state and
-reads each branch's VDDA current over the last 200 µs of a 1.2 ms run, because
-the operating point does not converge at ss_cold. Its figures at the lock
-corners are listed below in µA, against the budget lines of rows of the
-project's own.
+reads each branch's VDDA current over the last 200 µs of a 1.2 ms run. Its
+figures at the lock corners are listed below in µA, against the budget lines
+of rows of the project's own.
 
 ======== ===== ====== ===== ======== =====
 corner   diode string A1    start-up core
 ======== ===== ====== ===== ======== =====
-tt       2.800 0.777  0.824 0.009    4.410
-ss_cold  2.652 0.613  0.758 0.000    4.024
-ff_hot   2.941 1.157  0.905 0.059    5.062
+tt       2.799 0.776  0.824 0.009    4.409
+ss_cold  2.652 0.613  0.758 0.000    4.023
+ff_hot   2.940 1.155  0.905 0.059    5.059
 budget   3.0   1.2    1.5   0.1
 ======== ===== ====== ===== ======== =====
 
@@ -204,31 +205,32 @@ budget   3.0   1.2    1.5   0.1
 -----------
 
 ``make crossings`` runs the benches at the lock corners and at four crossings
-(``signoff/crossings.toml``) on the extracted core. The drift is the
+(``signoff/crossings.toml``) on the RC-extracted core. The figures below come
+from one such run of commit 103ea43, whose cells and benches are those of
+section 6. The drift is the
 ``reference`` bench's sweep over 0 °C to 100 °C, so it depends only on the
 process and passive corner.
 
-The worst settling time and the loop margin at each crossing are listed below.
-
-======== ======= ====== ======== =========== ==========
-corner   process temp   passives settle (µs) margin (°)
+======== ======= ====== ======== =========== ========== ========= =========
+corner   process temp   passives settle (µs) margin (°) drift (%) diode (µA)
                  (°C)
-======== ======= ====== ======== =========== ==========
-ss_hot   ss      100    wcs      2.45        77.4
-ff_cold  ff      0      bcs      1.85        71.8
-ss_bcs   ss      0      bcs      1.80        70.6
-ff_wcs   ff      100    wcs      2.95        78.3
-======== ======= ====== ======== =========== ==========
+======== ======= ====== ======== =========== ========== ========= =========
+ss_hot   ss      100    wcs      2.44        80.9       0.514     2.627
+ff_cold  ff      0      bcs      1.80        76.3       0.619     2.965
+ss_bcs   ss      0      bcs      1.85        75.4       1.391     3.412
+ff_wcs   ff      100    wcs      3.04        81.6       1.449     2.251
+======== ======= ====== ======== =========== ========== ========= =========
 
-The drift is 1.394 % with ss and bcs passives and 1.446 % with ff and wcs
-passives, past the 1.0 % row, as the sizing study estimated (1.395 % and
-1.448 %). Those two cases stand in ``signoff/pending``. With ss and wcs it is
-0.551 % and with ff and bcs 0.622 %, as at the lock corners.
+The drift is 1.391 % with ss and bcs passives and 1.449 % with ff and wcs
+passives, past both ``core_drift`` (0.8 %) and the locked 1.0 % row, as the
+sizing study estimated (1.395 % and 1.448 %). Those two cases stand in
+``signoff/pending``. The diode branch draws 3.412 µA at ss with bcs passives,
+above its 3.0 µA line, which the budget states at ff, bcs, 100 °C. The
+crossing is outside the input current row's corners, and the case is noted
+here. I1 draws 0.078 µA at ff, wcs, 100 °C against its 0.1 µA line.
 
 8 Not done
 ----------
 
-The open-injector fault is not entered in signoff/eoc.toml, because the core
-starts without the injector (section 5). The output-swing check at
-VREF = VDDA − 0.25 V and the start-up hand figures beside simulation (I1
-strength ratio and trip point) are not done.
+The output-swing check at VREF = VDDA − 0.25 V and the start-up hand figures
+beside simulation (I1 strength ratio and trip point) are not done.
