@@ -16,12 +16,15 @@ sessions a whole ``signoff run signoff/eoc.toml`` makes.
 2 Bench sessions
 ================
 
-The times below were read from the run folders of
-``signoff run signoff/eoc.toml`` (``build/signoff/eoc/spec/BENCH/``), from the
-writing of a run's netlist to the last write of its ``run.log``, with the
-nine runs sharing an 8-core machine.
+The times below come from one ``.ci/run`` of commit d0e04da on a fresh clone,
+with an empty HOME, a PATH of the system's own bin folders only, and the run
+pinned to two cores (``taskset -c 0,1``). Each bench session is timed from the
+first file written in its run folder (``build/signoff/eoc/spec/BENCH/RUN/``)
+to the last write of its ``run.log``, with two sessions sharing the two
+cores. Every netlist is the RC-extracted one, and the benches use ngspice's
+KLU solver.
 
-.. list-table:: Bench sessions on the extracted cells
+.. list-table:: Bench sessions on the RC-extracted cells, two cores
    :header-rows: 1
 
    * - bench
@@ -29,24 +32,52 @@ nine runs sharing an 8-core machine.
      - time (s)
    * - ``startup``
      - tt, 3.0 V and 3.6 V
-     - 16 and 17
+     - 38 and 29
    * - ``startup``
      - ss_cold, 3.0 V and 3.6 V
-     - 16 and 22
+     - 32 and 27
    * - ``startup``
      - ff_hot, 3.0 V and 3.6 V
-     - 21 and 17
+     - 23 and 22
    * - ``reference``
      - tt, ss_cold, ff_hot
-     - 74, 60 and 55
-   * - all nine, one after another
+     - 7, 28 and 7
+   * - ``core_supply``
+     - tt, ss_cold, ff_hot
+     - 6, 7 and 5
+   * - all twelve, one after another
      -
-     - 298
+     - 231
 
-Split over two cores, the sum comes to about 2.5 minutes. In the same run the
-other checks took 38 s: DRC 11 s, LVS 2 s and extraction 2 s for 17 cells, and
-23 s for the two guard-ring faults. The whole run took 2 minutes 38 seconds on
-the 8-core machine.
+The stages of the same run are listed below, as ``.ci/run`` printed them.
+
+.. list-table:: Stages of one ``.ci/run`` on two cores
+   :header-rows: 1
+
+   * - stage
+     - time (s)
+   * - install (apt check, ``build/venv`` with numpy, scipy, pytest, klayout)
+     - 13
+   * - ``make test`` (netlists and 283 tests)
+     - 14
+   * - ``make layout netlists``
+     - 11
+   * - ``make check-layout``
+     - 1
+   * - ``signoff run``: DRC, LVS, extraction of 17 cells
+     - 15, 38 and 44
+   * - ``signoff run``: spec rows
+     - 125
+   * - ``signoff run``: 5 faults, each rebuilt and run on its row
+     - 220
+   * - whole ``.ci/run``
+     - 384
+
+The whole run took 6 minutes 24 seconds of the 60. Of the faults,
+``open_injector`` and ``mi1n_gate_vdda`` take longest (about 167 s and 147 s
+between the first and last file of their folders, running side by side),
+because their start-up runs do not settle and go on to the end of the
+transient.
 
 3 Sessions still to come
 ========================
