@@ -11,6 +11,7 @@ import pytest
 
 from weybridge_cells import ROOT
 from weybridge_cells.sizing import reference as ref
+from weybridge_cells.sizing import spice
 
 CASES = Path(__file__).parent / "cases"
 CHOICE = ROOT / "weybridge_cells" / "sizing" / "reference_choice.json"
@@ -89,7 +90,7 @@ def test_missing_output_file_raises(tmp_path):
 
 
 def test_scale_mismatch_between_files_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(ref, "CHUNK", 1)
+    monkeypatch.setattr(spice, "CHUNK", 1)
     lines = good_table().splitlines()
     first = [" temp-sweep v(vc0)"] + [" ".join(line.split()[:2]) for line in lines[1:]]
     second = [" temp-sweep i(vc0)"] + [" ".join([str(float(line.split()[0]) + 1.0),

@@ -12,7 +12,7 @@ import numpy as np
 
 from .. import ROOT
 from . import core_cells
-from .reference import NgspiceError, OutputError, parse_table, run_ngspice
+from .spice import NgspiceError, OutputError, parse_table, run_ngspice
 
 # ---- conditions --------------------------------------------------------------
 COMMAND     = "python3 -m weybridge_cells.sizing.amplifier"
