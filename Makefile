@@ -23,7 +23,7 @@ endif
 
 export PDK_ROOT
 
-.PHONY: all venv layout netlists schematics signoff crossings test check-layout sizing clean
+.PHONY: all venv layout netlists schematics signoff crossings test check-layout sizing ladder-window clean
 
 all: layout netlists
 
@@ -65,6 +65,20 @@ sizing: | $(READY)
 	$(PYTHON) -m weybridge_cells.sizing.reference
 	$(PYTHON) -m weybridge_cells.sizing.plans
 	$(MAKE) schematics
+
+# The trim window is placed on VREF at 27 C and 3.3 V of the extracted core at
+# every lock corner and crossing, with the mismatch of 40 samples at tt and at
+# ss with bcs passives. signoff sim exits non-zero where core_drift misses at
+# the crossings, so its status is ignored, and collect fails instead on any
+# run that printed no VREF.
+ladder-window: layout netlists
+	-signoff sim signoff/crossings.toml reference
+	$(PYTHON) -m weybridge_cells.sizing.ladder collect corners
+	-signoff sim signoff/crossings.toml reference --corner tt --samples 40
+	$(PYTHON) -m weybridge_cells.sizing.ladder collect mc_tt
+	-signoff sim signoff/crossings.toml reference --corner ss_bcs --samples 40
+	$(PYTHON) -m weybridge_cells.sizing.ladder collect mc_ss_bcs
+	$(PYTHON) -m weybridge_cells.sizing.ladder plan
 
 # ---- tests -------------------------------------------------------------------
 test: netlists | $(READY)

@@ -73,6 +73,14 @@ dc temp 0 100 10
 let vref_t = v(vref)
 let drift = (vecmax(vref_t) - vecmin(vref_t)) / mean(vref_t) * 100
 echo "drift_pct = $&drift"
+
+* ---- VREF where the trim is found --------------------------------------------
+* Calibration runs at 27 C and VDDA = 3.3 V at every corner, so the window of
+* the trim taps is placed on VREF there (doc/trim_ladder.rst).
+alter vsupply dc=3.3
+dc temp 27 27 1
+let vref_cal = v(vref)
+echo "vref_cal_v = $&vref_cal"
 .endc
 
 .end

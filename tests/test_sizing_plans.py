@@ -25,7 +25,7 @@ def write(tmp_path, data):
 
 
 def test_plans_follow_the_choice(tmp_path):
-    data = plans.load(write(tmp_path, choice()))
+    data = plans.load(write(tmp_path, choice()), None)
     ladder = plans.ladder_plan(data)
     assert "set ladder_units     189" in ladder
     assert "set ladder_fb        72" in ladder
@@ -43,17 +43,35 @@ def test_plans_follow_the_choice(tmp_path):
 ])
 def test_bad_ladder_raises(tmp_path, ladder):
     with pytest.raises(ValueError):
-        plans.load(write(tmp_path, choice(**ladder)))
+        plans.load(write(tmp_path, choice(**ladder)), None)
 
 
 def test_missing_or_garbled_choice_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        plans.load(tmp_path / "absent.json")
+        plans.load(tmp_path / "absent.json", None)
     path = tmp_path / "garbled.json"
     path.write_text("{ladder")
     with pytest.raises(ValueError):
-        plans.load(path)
+        plans.load(path, None)
     data = choice()
     data["resistor"]["segments"] = []
     with pytest.raises(ValueError):
-        plans.load(write(tmp_path, data))
+        plans.load(write(tmp_path, data), None)
+
+
+def test_ladder_choice_replaces_the_string(tmp_path):
+    string = {"ladder": dict(choice()["ladder"], units=168, feedback_tap=64,
+                             trim_taps=list(range(101, 165)), unit_l_um=5.53),
+              "tree": {"switch_w_um": 1.0, "switch_l_um": 0.45}}
+    path = tmp_path / "ladder.json"
+    path.write_text(json.dumps(string))
+    data = plans.load(write(tmp_path, choice()), path)
+    ladder = plans.ladder_plan(data)
+    assert "set ladder_units     168" in ladder
+    assert "set ladder_trim0     101" in ladder
+    assert "set ladder_length    5.53" in ladder
+
+
+def test_missing_ladder_choice_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plans.load(write(tmp_path, choice()), tmp_path / "absent.json")
