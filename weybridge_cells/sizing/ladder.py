@@ -432,6 +432,100 @@ def dnl_against_hand(folder, build=None):
 
 
 # ==============================================================================
+# schematic check of the tree
+# ==============================================================================
+
+NETLISTS = ROOT / "build" / "netlists"
+TAPS     = " ".join(f"t{code}" for code in range(TRIM_TAPS))
+BITS     = " ".join(f"lq{bit}" for bit in range(LEVELS))
+
+
+def code_levels(code, high):
+    return [high if code >> bit & 1 else 0.0 for bit in range(LEVELS)]
+
+
+def tree_deck(mos, res, temperature, vdda, vref, codes):
+    """String and tree from the schematic netlists, fed from an ideal VREF, with
+    the comparator's input device and the pin's capacitance on VSET. codes is
+    ("op", code) for an operating point or ("step", first, second) for a step."""
+    lines = [f"* tree check {mos}", f".lib cornerMOShv.lib {mos}", f".lib cornerRES.lib {res}",
+             ".option reltol=1e-6 abstol=1e-15 vntol=1e-9 klu"]
+    for cell in ("ladder_string", "trim_ladder"):
+        path = NETLISTS / f"{cell}.spice"
+        if not path.is_file():
+            raise OutputError(f"no netlist {path}: run make netlists")
+        lines.append(f".include {path}")
+    lines += [f"vdda vdda 0 {vdda:g}", f"vref vref 0 {vref:g}",
+              f"xstring vref 0 fb {TAPS} ladder_string",
+              f"xtrim vdda 0 vset {BITS} {TAPS} trim_ladder",
+              f"xgate gd vset src 0 sg13_hv_nmos w={GATE_W:g}u l={GATE_L:g}u ng=1 m=1",
+              f"vgd gd 0 {vdda:g}", "vgs src 0 0.9", f"cpin vset 0 {PIN_F:g}"]
+    if codes[0] == "op":
+        for bit, level in enumerate(code_levels(codes[1], vdda)):
+            lines.append(f"vlq{bit} lq{bit} 0 {level:g}")
+        analyses = [(f"option temp={temperature:g}\nop", "tree",
+                     ["v(vset)", f"v(t{codes[1]})"])]
+    else:
+        first, second = code_levels(codes[1], vdda), code_levels(codes[2], vdda)
+        for bit, (a, b) in enumerate(zip(first, second)):
+            lines.append(f"vlq{bit} lq{bit} 0 pwl(0 {a:g} 1u {a:g} 1.01u {b:g})")
+        analyses = [(f"option temp={temperature:g}\ntran 5n 41u 0 5n", "tree",
+                     ["v(vset)", f"v(t{codes[1]})", f"v(t{codes[2]})"])]
+    return "\n".join(lines + control(analyses)) + "\n"
+
+
+def simulated_settle(table, first, second, lsb, target=SETTLE_LSB):
+    """Time from the code change until VSET stays within target LSB of the new tap."""
+    time = table["scale"]
+    error = np.abs(table["v(vset)"] - table[f"v(t{second})"]) / lsb
+    outside = np.flatnonzero((error > target) & (time >= 1e-6))
+    if outside.size == 0:
+        raise OutputError("VSET never left the new tap: the step did not happen")
+    last = outside[-1]
+    if last == time.size - 1:
+        raise OutputError("VSET had not settled at the end of the run")
+    return float(time[last + 1] - 1e-6)
+
+
+def check_tree(choice, build=None, log=print):
+    """Schematic figures of the chosen tree beside the plan's hand figures."""
+    workers = Workers(build or ROOT / "build" / "ladder_sizing")
+    tree, ladder = choice["tree"], choice["ladder"]
+    cold_vref = tree["vref_ss_cold_v"]
+    lsb = cold_vref / ladder["units"]
+    chosen = next(row for row in tree["widths"] if row["w_um"] == tree["switch_w_um"])
+    results = {}
+    for first, second in ((0, TRIM_TAPS - 1), (TRIM_TAPS - 1, 0)):
+        text = tree_deck("mos_ss", "res_wcs", 0.0, VDDA_LOW, cold_vref, ("step", first, second))
+        stem = f"tree_step_{first}_{second}"
+
+        def job(folder, text=text, stem=stem):
+            run_ngspice(text, folder, stem)
+            return read_tables(folder, "tree", ["v(vset)", f"v(t{first})", f"v(t{second})"])
+
+        table = workers.map([job])[0]
+        results[f"settle_{first}_{second}_us"] = simulated_settle(table, first, second, lsb) * 1e6
+    hot_vref = choice["vref_cal_v"]["ff_hot"]
+    hot_lsb = hot_vref / ladder["units"]
+    shifts = []
+    for code in (0, 31, 32, TRIM_TAPS - 1):
+        text = tree_deck("mos_ff", "res_bcs", 100.0, 3.6, hot_vref, ("op", code))
+
+        def job(folder, text=text, code=code):
+            run_ngspice(text, folder, f"tree_leak_{code}")
+            return read_tables(folder, "tree", ["v(vset)", f"v(t{code})"], rows=1)
+
+        table = workers.map([job])[0]
+        shifts.append(abs(table["v(vset)"][0] - table[f"v(t{code})"][0]) / hot_lsb)
+    results["leak_lsb"] = max(shifts)
+    log(f"settling 0 -> 63: {results['settle_0_63_us']:.2f} us, 63 -> 0: "
+        f"{results['settle_63_0_us']:.2f} us (hand {chosen['settle_us']:.2f} us)")
+    log(f"leakage shift at ff, 100 C: {results['leak_lsb']:.2e} LSB "
+        f"(hand {chosen['leak_lsb']:.2e} LSB)")
+    return results
+
+
+# ==============================================================================
 # plan
 # ==============================================================================
 
@@ -522,7 +616,7 @@ def plan(store=STORE, build=None, log=print):
                  "source_ohms_ss_cold": round(source, 1), "load_farads": load,
                  "comparator_gate_farads": gate, "pin_farads": PIN_F,
                  "vref_ss_cold_v": cold_vref,
-                 "widths": [{key: (round(value, 6) if isinstance(value, float) else value)
+                 "widths": [{key: (float(f"{value:.6g}") if isinstance(value, float) else value)
                              for key, value in row.items()} for row in rows]},
     }
     return choice
@@ -539,7 +633,8 @@ def report(choice, log=print):
     log(f"string source at ss_cold {tree['source_ohms_ss_cold'] / 1e3:.0f} kohm; load "
         f"{tree['load_farads'] * 1e12:.3f} pF")
     for row in tree["widths"]:
-        log(f"  w {row['w_um']:4.1f} um: Ron {row['on_ohms'] / 1e3:7.2f} kohm, settle "
+        log(f"  w {row['w_um']:4.1f} um: Ron {row['on_ohms'] / 1e3:7.2f} kohm, Cdd "
+            f"{row['drain_farads'] * 1e15:5.2f} fF, off {row['off_amps']:.2e} A, settle "
             f"{row['settle_us']:6.2f} us, tree share {100 * row['tree_share']:5.1f} %, "
             f"leak {row['leak_lsb']:.2e} LSB")
     log(f"switch w {tree['switch_w_um']:g} um, l {tree['switch_l_um']:g} um")
@@ -551,9 +646,13 @@ def main(argv=None):
     store = commands.add_parser("collect", help="store the logs of the last reference sim")
     store.add_argument("name", choices=("corners",) + SAMPLE_SETS)
     commands.add_parser("plan", help="place the window and size the switches")
+    commands.add_parser("tree", help="settling and leakage of the tree schematic")
     check = commands.add_parser("dnl", help="DNL of a ladder bench run against the extracted string")
     check.add_argument("folder", type=Path)
     args = parser.parse_args(argv)
+    if args.command == "tree":
+        check_tree(json.loads(CHOICE.read_text()))
+        return 0
     if args.command == "dnl":
         (hand, hand_code), (bench, bench_code) = dnl_against_hand(args.folder)
         print(f"hand DNL {hand:.4f} LSB at code {hand_code}; bench DNL {bench:.4f} LSB "
