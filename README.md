@@ -89,6 +89,7 @@ arguments and raise `ValueError` before Magic runs.
 | `mim_cap` | `wb::mim_cap` | a cap_cmim with its bottom plate on a Metal5 tab and its top plate on TopMetal1, both brought down to Metal3 pads |
 | `regfile_bitcell` | `wb::regfile_bitcell`, `wb::regfile_array` | a latch of two sg13_hv inverters with a write pair and two read stacks, on a fixed pitch that abuts in both directions, and its step-and-repeat tile |
 | `resistor_ladder` | `wb::resistor_ladder` | a string of equal rhigh or rppd units with dummies and named Metal1 taps |
+| `tap_switch_tree` | `wb::tap_switch_tree`, `wb::tapped_ladder` | a binary tree of sg13_hv_pmos switches from 2^depth inputs to one output in one ringed n-well, and a string with such a tree joined to its taps |
 
 Each primitive is also built at two parameter points as a cell of its own
 (`prim_pair_a`, `prim_pair_b`, `prim_mirror_a`, `prim_mirror_b`,
