@@ -8,10 +8,10 @@ VENV        := build/venv
 PACKAGES    := numpy scipy pytest klayout
 PRODUCT     := ref_diode ref_resistor ladder_string ref_startup ref_amp ref_core
 PRIMITIVES  := prim_pair_a prim_pair_b prim_mirror_a prim_mirror_b prim_rows_a prim_ladder_a prim_ladder_b prim_cap_a prim_cap_b \
-               prim_bitcell_a prim_bitcell_b
+               prim_bitcell_a prim_bitcell_b prim_tree_a prim_tree_b
 CELLS       := $(PRODUCT) $(PRIMITIVES)
 GENERATED   := xschem/gen_device_schematics.py xschem/gen_resistor_schematics.py \
-               xschem/gen_symbols.py xschem/gen_bitcell_schematics.py
+               xschem/gen_symbols.py xschem/gen_bitcell_schematics.py xschem/gen_tree_schematics.py
 
 # The project's Python runs in build/venv unless PYTHON is given. The venv is
 # an order-only prerequisite, because signoff copies build/ with new file times

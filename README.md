@@ -94,7 +94,7 @@ arguments and raise `ValueError` before Magic runs.
 Each primitive is also built at two parameter points as a cell of its own
 (`prim_pair_a`, `prim_pair_b`, `prim_mirror_a`, `prim_mirror_b`,
 `prim_rows_a`, `prim_ladder_a`, `prim_ladder_b`, `prim_cap_a`, `prim_cap_b`,
-`prim_bitcell_a`, `prim_bitcell_b`), which
+`prim_bitcell_a`, `prim_bitcell_b`, `prim_tree_a`, `prim_tree_b`), which
 `signoff` checks with the product cells.
 
 ## 5 Cells
