@@ -2,13 +2,15 @@
 # ------------------------------------------------------------------------------
 # gen_tree_schematics.py    Types out the switch-tree schematics
 # ------------------------------------------------------------------------------
-"""Write the xschem schematics of the cells drawn by wb::tapped_ladder.
+"""Write the xschem schematics of the cells drawn by wb::tapped_ladder and of
+trim_ladder.
 
-The cells take their plan from the plain `set` lines of their layout
-scripts, so one edit there changes both views. Switch (level k, index j)
-joins node j of level k to node j/2 of level k + 1, with its gate on bit
-line k for even j and on its complement for odd j. Dummies are left out,
-because LVS drops shorted devices.
+The primitive cells take their plan from the plain `set` lines of their
+layout scripts, and trim_ladder takes its sizes from
+layout/trim_ladder_plan.tcl, so one edit there changes both views. Switch
+(level k, index j) joins node j of level k to node j/2 of level k + 1, with
+its gate on bit line k for even j and on its complement for odd j. Dummies
+are left out, because LVS drops shorted devices.
 """
 
 import sys
@@ -22,6 +24,8 @@ LAYOUT = ROOT / "layout"
 
 # ---- cells -------------------------------------------------------------------
 PRIMITIVES = ["prim_tree_a", "prim_tree_b"]
+TRIM_DEPTH = 6
+INVERTER_FINGERS = 2
 PER_ROW = 32
 
 
@@ -50,13 +54,13 @@ def tree_devices(depth, w, l, inputs, bits, bars, out, well):
     return devices
 
 
-def mos_lines(devices, y0):
+def mos_lines(devices, y0, fingers=1):
     lines = []
     for count, (name, device, w, l, drain, gate, source, body) in enumerate(devices):
         x = 200 * (count % PER_ROW)
         y = y0 + 300 * (count // PER_ROW)
         lines.append(f"C {{sg13g2_pr/{device}.sym}} {x} {y} 0 0 "
-                     f"{{name={name} l={microns(l)} w={microns(w)} ng=1 m=1 model={device} spiceprefix=X}}")
+                     f"{{name={name} l={microns(l)} w={microns(w)} ng={fingers} m=1 model={device} spiceprefix=X}}")
         # the PMOS symbol has its drain at the bottom
         top = -30 if device.endswith("nmos") else 30
         for pin, dx, dy, net in (("d", 20, top, drain), ("g", -20, 0, gate),
@@ -112,8 +116,30 @@ def primitive(cell):
     return schematic(f"layout/{cell}.tcl", body, ports)
 
 
+def trim_ladder():
+    plan = read_plan(LAYOUT / "trim_ladder_plan.tcl")
+    depth = TRIM_DEPTH
+    taps = [f"T{code}" for code in range(2 ** depth)]
+    bits = [f"LQ{k}" for k in range(depth)]
+    bars = [f"LQB{k}" for k in range(depth)]
+    devices = tree_devices(depth, float(plan["switch_w"]), float(plan["switch_l"]), taps, bits, bars,
+                           "VSET", "VDDA")
+
+    # inverters making the complements, of two fingers as drawn
+    inverters = []
+    for k in range(depth):
+        inverters.append((f"MN{k}", "sg13_hv_nmos", float(plan["inverter_nmos_w"]),
+                          float(plan["inverter_nmos_l"]), bars[k], bits[k], "GND", "GND"))
+        inverters.append((f"MP{k}", "sg13_hv_pmos", float(plan["inverter_pmos_w"]),
+                          float(plan["inverter_pmos_l"]), bars[k], bits[k], "VDDA", "VDDA"))
+    body = mos_lines(devices, 0) + mos_lines(inverters, -600, INVERTER_FINGERS)
+    ports = ["VDDA", "GND", "VSET"] + bits + taps
+    return schematic("layout/trim_ladder_plan.tcl", body, ports)
+
+
 def main():
     texts = {cell: primitive(cell) for cell in PRIMITIVES}
+    texts["trim_ladder"] = trim_ladder()
     for cell, text in texts.items():
         path = HERE / f"{cell}.sch"
         path.write_text(text)

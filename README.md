@@ -111,12 +111,21 @@ each in DRC, LVS and extraction with wire resistance (`parasitics = "rc"`).
 | `ref_diode` | MD with two dummies on each side and a substrate ring | MD, GND |
 | `ref_resistor` | R as 13 rppd units and one rhigh unit in series | P, M, SUB |
 | `ladder_string` | 189 rhigh units with the feedback tap and 64 trim taps | VREF, GND, FB, T0 to T63 |
+| `trim_ladder` | the six-level PMOS switch tree from T0 to T63 onto VSET, and six inverters that make LQB0 to LQB5 | VDDA, GND, VSET, LQ0 to LQ5, T0 to T63 |
 
 Each block of `ref_core` is drawn by its own layout script and placed as a
 whole (`wb::draw_block`, `wb::place_block`), so the block and the core stay the
 same drawing. X, the gate of A1's output device, is a port only so that the
 start-up bench can hold the zero state; it is labelled on A1's own column and
 carries no added wire.
+
+`trim_ladder` holds no string. Its inputs T0 to T63 leave the bottom edge in
+code order, so that the controller can join them to the taps of `ref_core` of
+the same names. Input i reaches VSET when the code on LQ0 to LQ5 equals i. The
+switch and inverter sizes are set in `layout/trim_ladder_plan.tcl`, which the
+layout script and the schematic generator both read, and
+`tests/test_trim_ladder.py` checks the selection on the schematic netlist at
+six codes.
 
 ## 6 Reference sizing
 
