@@ -124,7 +124,8 @@ def test_tcl_procedures_refuse_bad_input(tmp_path, body, words):
 
 # ---- builds ------------------------------------------------------------------
 def labels(gds):
-    db = pytest.importorskip("klayout.db")
+    import klayout.db as db
+
     layout = db.Layout()
     layout.read(str(gds))
     found = {}
