@@ -194,3 +194,13 @@ def test_run_conditions():
     assert ladder.run_conditions(deck) == ("res_typ", 27.0)
     with pytest.raises(OutputError):
         ladder.run_conditions("* nothing\n")
+
+
+def test_hand_dnl_needs_runs_at_one_corner(tmp_path):
+    ladder_run, string_run = tmp_path / "ladder", tmp_path / "reference"
+    ladder_run.mkdir()
+    string_run.mkdir()
+    (ladder_run / "run.sp").write_text(".lib /x/cornerRES.lib res_typ\n.temp 27\n")
+    (string_run / "run.sp").write_text(".lib /x/cornerRES.lib res_wcs\n.temp 0\n")
+    with pytest.raises(OutputError):
+        ladder.dnl_against_hand(ladder_run, string_run, build=tmp_path / "build")

@@ -70,6 +70,9 @@ def test_ladder_choice_replaces_the_string(tmp_path):
     assert "set ladder_units     168" in ladder
     assert "set ladder_trim0     101" in ladder
     assert "set ladder_length    5.53" in ladder
+    tree = plans.tree_plan(data)
+    assert "set switch_w        1" in tree
+    assert "set switch_l        0.45" in tree
 
 
 def test_missing_ladder_choice_fails(tmp_path):

@@ -419,13 +419,18 @@ def run_conditions(deck):
     return res.group(1), float(temp.group(1))
 
 
-def dnl_against_hand(folder, build=None):
-    """(hand DNL, bench DNL) of one ladder bench run folder, both in LSB."""
+def dnl_against_hand(folder, string_folder, build=None):
+    """(hand DNL, bench DNL) of one ladder bench run folder, both in LSB. The
+    extracted string is read from the cells of a run that holds ladder_string
+    as a cell of its own (a reference bench run at the same corner)."""
     folder = Path(folder)
     res, temperature = run_conditions((folder / "run.sp").read_text())
+    if run_conditions((Path(string_folder) / "run.sp").read_text()) != (res, temperature):
+        raise OutputError("the two runs are not at the same corner")
     workers = Workers(build or ROOT / "build" / "ladder_sizing")
     offset, slope = resistor_probe(workers, res.replace("_mismatch", ""), temperature)
-    ports, branches = string_network((folder / "cells.spice").read_text(), offset, slope)
+    ports, branches = string_network((Path(string_folder) / "cells.spice").read_text(),
+                                     offset, slope)
     hand = linearity.dnl(tap_voltages(ports, branches))
     bench = linearity.dnl(linearity.parse((folder / "run.log").read_text()))
     return hand, bench
@@ -436,6 +441,7 @@ def dnl_against_hand(folder, build=None):
 # ==============================================================================
 
 NETLISTS = ROOT / "build" / "netlists"
+RELEASE  = 1.01e-6
 TAPS     = " ".join(f"t{code}" for code in range(TRIM_TAPS))
 BITS     = " ".join(f"lq{bit}" for bit in range(LEVELS))
 
@@ -444,33 +450,41 @@ def code_levels(code, high):
     return [high if code >> bit & 1 else 0.0 for bit in range(LEVELS)]
 
 
-def tree_deck(mos, res, temperature, vdda, vref, codes):
+def tree_deck(mos, res, temperature, vdda, vref, gate_farads, string, codes):
     """String and tree from the schematic netlists, fed from an ideal VREF, with
-    the comparator's input device and the pin's capacitance on VSET. codes is
-    ("op", code) for an operating point or ("step", first, second) for a step."""
+    the comparator's input capacitance and the pin's on VSET. codes is ("op",
+    code) for an operating point or ("step", first, second) for VSET released
+    at 1 us from the tap of the first code, with the tree set to the second.
+    string is (units, first trim tap).
+
+    The step is made by a bench-only conductance that holds VSET and fades out,
+    not by switching the bits: the gate edges couple into the string, and the
+    kit's rhigh model then stops the transient with a timestep too small at a
+    string node.
+    """
     lines = [f"* tree check {mos}", f".lib cornerMOShv.lib {mos}", f".lib cornerRES.lib {res}",
-             ".option reltol=1e-6 abstol=1e-15 vntol=1e-9 klu"]
+             ".option reltol=1e-4 klu"]
     for cell in ("ladder_string", "trim_ladder"):
         path = NETLISTS / f"{cell}.spice"
         if not path.is_file():
             raise OutputError(f"no netlist {path}: run make netlists")
         lines.append(f".include {path}")
+    code = codes[1] if codes[0] == "op" else codes[2]
     lines += [f"vdda vdda 0 {vdda:g}", f"vref vref 0 {vref:g}",
               f"xstring vref 0 fb {TAPS} ladder_string",
               f"xtrim vdda 0 vset {BITS} {TAPS} trim_ladder",
-              f"xgate gd vset src 0 sg13_hv_nmos w={GATE_W:g}u l={GATE_L:g}u ng=1 m=1",
-              f"vgd gd 0 {vdda:g}", "vgs src 0 0.9", f"cpin vset 0 {PIN_F:g}"]
+              f"cgate vset 0 {gate_farads:g}", f"cpin vset 0 {PIN_F:g}"]
+    for bit, level in enumerate(code_levels(code, vdda)):
+        lines.append(f"vlq{bit} lq{bit} 0 {level:g}")
     if codes[0] == "op":
-        for bit, level in enumerate(code_levels(codes[1], vdda)):
-            lines.append(f"vlq{bit} lq{bit} 0 {level:g}")
-        analyses = [(f"option temp={temperature:g}\nop", "tree",
-                     ["v(vset)", f"v(t{codes[1]})"])]
+        analyses = [(f"option temp={temperature:g}\nop", "tree", ["v(vset)", f"v(t{code})"])]
     else:
-        first, second = code_levels(codes[1], vdda), code_levels(codes[2], vdda)
-        for bit, (a, b) in enumerate(zip(first, second)):
-            lines.append(f"vlq{bit} lq{bit} 0 pwl(0 {a:g} 1u {a:g} 1.01u {b:g})")
-        analyses = [(f"option temp={temperature:g}\ntran 5n 41u 0 5n", "tree",
-                     ["v(vset)", f"v(t{codes[1]})", f"v(t{codes[2]})"])]
+        start = vref * (string[1] + codes[1]) / string[0]
+        lines += ["vhold hold 0 pwl(0 1 1u 1 1.01u 0)",
+                  f"bhold vset 0 i = v(hold) * 1m * (v(vset) - {start:.6f})",
+                  f".save v(vset) v(t{codes[1]}) v(t{code})"]
+        analyses = [(f"option temp={temperature:g}\ntran 20n 41u 0 20n", "tree",
+                     ["v(vset)", f"v(t{codes[1]})", f"v(t{code})"])]
     return "\n".join(lines + control(analyses)) + "\n"
 
 
@@ -478,25 +492,28 @@ def simulated_settle(table, first, second, lsb, target=SETTLE_LSB):
     """Time from the code change until VSET stays within target LSB of the new tap."""
     time = table["scale"]
     error = np.abs(table["v(vset)"] - table[f"v(t{second})"]) / lsb
-    outside = np.flatnonzero((error > target) & (time >= 1e-6))
+    outside = np.flatnonzero((error > target) & (time >= RELEASE))
     if outside.size == 0:
         raise OutputError("VSET never left the new tap: the step did not happen")
     last = outside[-1]
     if last == time.size - 1:
         raise OutputError("VSET had not settled at the end of the run")
-    return float(time[last + 1] - 1e-6)
+    return float(time[last + 1] - RELEASE)
 
 
 def check_tree(choice, build=None, log=print):
     """Schematic figures of the chosen tree beside the plan's hand figures."""
     workers = Workers(build or ROOT / "build" / "ladder_sizing")
     tree, ladder = choice["tree"], choice["ladder"]
-    cold_vref = tree["vref_ss_cold_v"]
+    # VDDA at its lowest throttle point keeps the headroom above VREF
+    cold_vref = VDDA_LOW - 0.25
     lsb = cold_vref / ladder["units"]
     chosen = next(row for row in tree["widths"] if row["w_um"] == tree["switch_w_um"])
+    string = (ladder["units"], ladder["first_trim_tap"])
     results = {}
     for first, second in ((0, TRIM_TAPS - 1), (TRIM_TAPS - 1, 0)):
-        text = tree_deck("mos_ss", "res_wcs", 0.0, VDDA_LOW, cold_vref, ("step", first, second))
+        text = tree_deck("mos_ss", "res_wcs", 0.0, VDDA_LOW, cold_vref,
+                         tree["comparator_gate_farads"], string, ("step", first, second))
         stem = f"tree_step_{first}_{second}"
 
         def job(folder, text=text, stem=stem):
@@ -509,7 +526,8 @@ def check_tree(choice, build=None, log=print):
     hot_lsb = hot_vref / ladder["units"]
     shifts = []
     for code in (0, 31, 32, TRIM_TAPS - 1):
-        text = tree_deck("mos_ff", "res_bcs", 100.0, 3.6, hot_vref, ("op", code))
+        text = tree_deck("mos_ff", "res_bcs", 100.0, 3.6, hot_vref,
+                         tree["comparator_gate_farads"], string, ("op", code))
 
         def job(folder, text=text, code=code):
             run_ngspice(text, folder, f"tree_leak_{code}")
@@ -648,13 +666,14 @@ def main(argv=None):
     commands.add_parser("plan", help="place the window and size the switches")
     commands.add_parser("tree", help="settling and leakage of the tree schematic")
     check = commands.add_parser("dnl", help="DNL of a ladder bench run against the extracted string")
-    check.add_argument("folder", type=Path)
+    check.add_argument("folder", type=Path, help="ladder bench run folder")
+    check.add_argument("string_folder", type=Path, help="reference bench run folder")
     args = parser.parse_args(argv)
     if args.command == "tree":
         check_tree(json.loads(CHOICE.read_text()))
         return 0
     if args.command == "dnl":
-        (hand, hand_code), (bench, bench_code) = dnl_against_hand(args.folder)
+        (hand, hand_code), (bench, bench_code) = dnl_against_hand(args.folder, args.string_folder)
         print(f"hand DNL {hand:.4f} LSB at code {hand_code}; bench DNL {bench:.4f} LSB "
               f"at code {bench_code}")
         return 0

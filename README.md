@@ -56,7 +56,7 @@ The repository is laid out as below.
 | `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (deliberate test bugs as patches) |
-| `doc/` | the sizing study, the reference core, the design review table and the CI time budget |
+| `doc/` | the sizing study, the reference core, the trimmed tap ladder, the design review table and the CI time budget |
 
 ## 3 Make targets
 
@@ -71,6 +71,7 @@ The Makefile targets are listed below.
 | `signoff` | `layout`, `netlists`, then `signoff run signoff/eoc.toml` |
 | `check-layout` | the project's own layout check on the built GDS files (run after `layout`) |
 | `crossings` | the benches at four crossing corners, outside CI (`signoff/crossings.toml`) |
+| `ladder-window` | the reference bench at every lock corner and crossing and on 40 mismatch samples at tt and at ss with bcs passives, then the window and switch plan in `weybridge_cells/sizing/ladder_choice.json` (`doc/trim_ladder.rst`) |
 | `sizing` | the reference sizing study, which rewrites `doc/reference_sizing.rst`, the choice in `weybridge_cells/sizing/reference_choice.json`, the layout plans and the generated schematics |
 | `test` | the pytest suite |
 
@@ -110,7 +111,7 @@ each in DRC, LVS and extraction with wire resistance (`parasitics = "rc"`).
 | `ref_startup` | I1 as two series stacks, I2, injector MPI | VDDA, GND, SENSE, INJ |
 | `ref_diode` | MD with two dummies on each side and a substrate ring | MD, GND |
 | `ref_resistor` | R as 13 rppd units and one rhigh unit in series | P, M, SUB |
-| `ladder_string` | 189 rhigh units with the feedback tap and 64 trim taps | VREF, GND, FB, T0 to T63 |
+| `ladder_string` | 168 rhigh units with the feedback tap and 64 trim taps | VREF, GND, FB, T0 to T63 |
 | `trim_ladder` | the six-level PMOS switch tree from T0 to T63 onto VSET, and six inverters that make LQB0 to LQB5 | VDDA, GND, VSET, LQ0 to LQ5, T0 to T63 |
 
 Each block of `ref_core` is drawn by its own layout script and placed as a
@@ -122,8 +123,9 @@ carries no added wire.
 `trim_ladder` holds no string. Its inputs T0 to T63 leave the bottom edge in
 code order, so that the controller can join them to the taps of `ref_core` of
 the same names. Input i reaches VSET when the code on LQ0 to LQ5 equals i. The
-switch and inverter sizes are set in `layout/trim_ladder_plan.tcl`, which the
-layout script and the schematic generator both read, and
+switch and inverter sizes are set in `layout/trim_ladder_plan.tcl`, typed out
+by `python3 -m weybridge_cells.sizing.plans` from the ladder study and read by
+the layout script and the schematic generator, and
 `tests/test_trim_ladder.py` checks the selection on the schematic netlist at
 six codes.
 
@@ -134,10 +136,10 @@ kit's models (`doc/reference_sizing.rst`). The chosen core is listed below.
 
 | part | choice |
 |---|---|
-| gain G | 189/72 = 2.625, the tap ratio of the string |
+| gain G | 168/64 = 2.625, the tap ratio of the string |
 | R | 13 rppd units of 0.5 × 76.31 µm and one rhigh unit of 0.5 × 5.98 µm in series |
 | MD | one sg13_hv_nmos of W/L = 0.5/1 µm, with two dummies at each side |
-| string | 189 rhigh units of 0.5 × 4.9 µm, feedback tap 72, trim taps 118 to 181 |
+| string | 168 rhigh units of 0.5 × 5.53 µm, feedback tap 64, trim taps 101 to 164, from the window study of `doc/trim_ladder.rst`, which replaced the study's 189 units |
 
 The estimated worst drift is 0.622 % at the lock corners. At the crossings
 ss with bcs passives and ff with wcs passives it is 1.395 % and 1.448 %, past the
@@ -151,7 +153,8 @@ are listed below.
 | bench | deck | figures | rows |
 |---|---|---|---|
 | `startup` | `benches/startup.sp` | `settle_us`, worst of a 100 µs ramp, a 10 ms ramp and a static supply from all nodes at 0 V, and the zero state held to 300 µs and released with VDDA static | `startup_settle` |
-| `reference` | `benches/reference.sp` | `pm_deg` of the loop broken at A1's output, `drift_pct` over 0 °C to 100 °C | `ref_loop`, `core_drift` |
+| `reference` | `benches/reference.sp` | `pm_deg` of the loop broken at A1's output, `drift_pct` over 0 °C to 100 °C, `vref_cal_v` at 27 °C and 3.3 V for the trim window | `ref_loop`, `core_drift` |
+| `ladder` | `benches/ladder.sp` with the post script `weybridge_cells/checks/linearity.py` | VSET at each of the 64 codes in one transient, `dnl_lsb` and `inl_lsb` against the run's mean step | `trim_dnl` |
 | `core_supply` | `benches/core_supply.sp` | VDDA current of the reference core by branch | `budget_diode`, `budget_string`, `budget_amp`, `budget_startup` |
 
 Besides the rows of the locked specification, `signoff/eoc.toml` holds the
@@ -176,13 +179,13 @@ rows below.
 
 Each fault is a patch in `tests/faults/` that `signoff run` plants in a copy of
 the project, rebuilds, and expects to be caught. The faults entered in
-`signoff/eoc.toml` are listed below. The undersized-diode and
-shorted-segment faults of the specification wait for their benches and stand
-in `signoff/pending`.
+`signoff/eoc.toml` are listed below. The undersized-diode fault of the
+specification waits for the `setpoint` bench and stands in `signoff/pending`.
 
 | fault | patch | caught by |
 |---|---|---|
 | guard-ring spacing cut | `guard_ring_spacing.patch` | `drc` |
+| shorted ladder segment | `shorted_ladder.patch` | `trim_dnl` |
 | deleted guard ring | `guard_ring_deleted.patch` | `make check-layout` |
 | open injector | `open_injector.patch` | `startup_settle`, through the held zero state |
 | MN3 of A1 at twice its width | `mn3_wide.patch` | `core_drift` |
