@@ -44,7 +44,9 @@ repository now. A test that does not exist yet has a row in
        of 0.8 % peak to peak, narrower set-point range, larger comparator pair.
      - ``weybridge_cells/sizing/budget.py`` with its tests (a curve just past
        1.5 % fails); ``setpoint`` bench.
-     - budget yes, bench no
+     - budget yes, bench no; the window on the measured VREF spread gives a
+       half step of 0.475 % at the bottom and a total of 1.485 %
+       (``doc/trim_ladder.rst``)
    * - DR-3
      - One batch run per calibration step gave thousands of transient runs,
        hours on two cores.
@@ -54,7 +56,8 @@ repository now. A test that does not exist yet has a row in
      - Bench sessions timed once on the extracted netlist in
        ``doc/ci_budget.rst``; a whole ``signoff run`` under 45 minutes on two
        cores.
-     - no
+     - ``ladder`` reads all 64 codes in one transient per corner; the
+       ``setpoint`` bench no
    * - DR-4
      - Each calibration step as a new run starts from power-up, so register
        contents are lost and bisection walks to code 63.
@@ -202,6 +205,44 @@ is not entered as a fault. MPB at twice its length stopped the 10 ms ramp of
 the ``startup`` bench with a timestep too small on A1's bias node nb at tt,
 3.0 V and ss_cold, 3.6 V, which voids those runs. The clean core has not
 stopped there, and the bench notes it.
+
+1.3 Shorted ladder segment
+--------------------------
+
+The fault ``shorted_ladder`` bridges the unit between T30 and T31 with a
+minimum rppd piece (0.5 × 0.5 µm) drawn below the string and joined to both
+taps on Metal2, in the layout and the schematic. A Metal1 strip across the
+unit was tried first, but it merges two ports of ``ref_core``, and
+``signoff`` then refuses to extract the cell, so the fault would be caught
+only as a run that cannot be made. The bridge leaves the two taps separate
+nets. The figures below come from ``signoff sim signoff/eoc.toml ladder`` on
+a scratch copy with the patch applied, on RC-extracted layouts, beside the
+clean copy.
+
+.. list-table:: Ladder bench, clean and shorted-segment copies
+   :header-rows: 1
+
+   * - corner
+     - clean ``dnl_lsb``
+     - patched ``dnl_lsb`` at code 31
+     - patched ``inl_lsb``
+   * - tt
+     - 0.0013
+     - 0.975
+     - 0.503
+   * - ss_cold
+     - 0.0020
+     - 0.980
+     - 0.523
+   * - ff_hot
+     - 0.0010
+     - 0.964
+     - 0.497
+
+``trim_dnl`` (at most 0.5 LSB) fails at every lock corner on the patched copy,
+and the fault is entered in ``signoff/eoc.toml``. The fault run of ``signoff
+run`` on commit ef325cd gave figures within 0.002 LSB of these (``doc/trim_ladder.rst``,
+section 5).
 
 2 Cases from the second review
 ==============================

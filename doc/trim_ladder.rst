@@ -255,12 +255,72 @@ figures below. The LSB is the run's own mean step, (VSET(63) − VSET(0))/63.
    * - ``dnl_code``, ``inl_code``
      - the code of the worst step (its upper code) and of the worst point
 
-LADDER_RESULTS
+The figures below come from ``signoff run signoff/eoc.toml`` on commit
+ef325cd, on RC-extracted layouts.
+
+.. list-table:: Ladder bench at the lock corners
+   :header-rows: 1
+
+   * - corner
+     - LSB (mV)
+     - ``dnl_lsb``
+     - ``inl_lsb``
+   * - tt
+     - 14.149
+     - 0.0013
+     - 0.0009
+   * - ss_cold
+     - 14.790
+     - 0.0020
+     - 0.0020
+   * - ff_hot
+     - 13.413
+     - 0.0010
+     - 0.0015
+
+``trim_dnl`` (at most 0.5 LSB) is met at every corner. The residue of about
+0.002 LSB is the 10 µV resolution of the printed VSET. The DNL was compared once
+with a nodal solution of the extracted ``ladder_string`` (``python3 -m
+weybridge_cells.sizing.ladder dnl``), with each unit's resistance taken from a
+probe of the kit's rhigh model at the corner and the parasitic resistors as
+extracted. On the clean string at tt it gives 0.0000 LSB against 0.0015 LSB
+from the bench (a run of ``signoff sim`` with 100 ns code edges), and on the
+copy with the shorted segment 0.9747 LSB against 0.9748 LSB, both at code 31.
+
+The code edges are 500 ns long. With 100 ns edges the patched copy at ff_hot
+stopped at the last code with a timestep too small at a node of the core, so
+the edges were slowed to keep the gate coupling into the string small. The
+bench takes about four minutes a corner on one core.
 
 5 Shorted-segment fault
 -----------------------
 
-FAULT_RESULTS
+The fault ``shorted_ladder`` (``tests/faults/shorted_ladder.patch``) bridges
+the unit between T30 and T31 with a minimum rppd piece, so VSET rises by only a
+few percent of an LSB from code 30 to code 31. The figures below come from the
+fault run of the same ``signoff run``.
+
+.. list-table:: Ladder bench on the copy with the shorted segment
+   :header-rows: 1
+
+   * - corner
+     - ``dnl_lsb``
+     - worst code
+     - ``inl_lsb``
+   * - tt
+     - 0.975
+     - 31
+     - 0.503
+   * - ss_cold
+     - 0.981
+     - 31
+     - 0.523
+   * - ff_hot
+     - 0.964
+     - 31
+     - 0.497
+
+``trim_dnl`` fails at every lock corner, so the fault is caught in CI.
 
 6 Crossings
 -----------

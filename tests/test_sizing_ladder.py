@@ -160,33 +160,44 @@ C0 T1 GND 1f
 """
 
 
+LINES = {"rhigh": (1000.0, 2000.0), "rppd": (100.0, 300.0)}
+
+
 def test_taps_of_an_even_string():
-    ports, branches = ladder.string_network(STRING, 1000.0, 2000.0)
+    ports, branches = ladder.string_network(STRING, LINES)
     volts = ladder.tap_voltages(ports, branches, taps=2)
     assert volts == pytest.approx([11010.0 / 33020.0, 22010.0 / 33020.0], rel=1e-9)
 
 
 def test_shorted_unit_in_the_extract():
     text = STRING.replace("X1 T0 T1 GND__b rhigh l=5u w=0.5u", "R9 T0 T1 0.001")
-    ports, branches = ladder.string_network(text, 1000.0, 2000.0)
+    ports, branches = ladder.string_network(text, LINES)
     low, high = ladder.tap_voltages(ports, branches, taps=2)
     assert high - low == pytest.approx(0.0, abs=1e-6)
 
 
+def test_bridge_of_another_material():
+    text = STRING.replace("C0 T1 GND 1f", "X9 T1 T0 GND rppd l=0.5u w=0.5u")
+    ports, branches = ladder.string_network(text, LINES)
+    low, high = ladder.tap_voltages(ports, branches, taps=2)
+    bridged = 1.0 / (1.0 / 11000.0 + 1.0 / 250.0)
+    assert (high - low) / (low - 0.0) == pytest.approx(bridged / 11010.0, rel=1e-3)
+
+
 def test_unknown_element_fails():
     with pytest.raises(OutputError):
-        ladder.string_network(STRING.replace("C0 T1 GND 1f", "Q0 T1 GND GND npn"), 1e3, 2e3)
+        ladder.string_network(STRING.replace("C0 T1 GND 1f", "Q0 T1 GND GND npn"), LINES)
 
 
 def test_missing_tap_fails():
-    ports, branches = ladder.string_network(STRING, 1000.0, 2000.0)
+    ports, branches = ladder.string_network(STRING, LINES)
     with pytest.raises(OutputError):
         ladder.tap_voltages(ports, branches, taps=3)
 
 
 def test_truncated_subcircuit_fails():
     with pytest.raises(OutputError):
-        ladder.string_network(STRING.replace(".ends", ""), 1000.0, 2000.0)
+        ladder.string_network(STRING.replace(".ends", ""), LINES)
 
 
 def test_run_conditions():

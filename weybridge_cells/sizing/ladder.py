@@ -297,20 +297,20 @@ def pmos_probe(workers, mos, res, temperature, widths, vdda, vsource):
     return rows
 
 
-def resistor_probe(workers, res, temperature):
-    """(offset, slope) of an rhigh unit of the string's width, ohms and ohms per um."""
+def resistor_probe(workers, res, temperature, material="rhigh"):
+    """(offset, slope) of a unit of the string's width, ohms and ohms per um."""
     lengths = (4.0, 8.0)
     lines = [f"* unit probe {res}", ".lib cornerMOShv.lib mos_tt", f".lib cornerRES.lib {res}",
              "vtop top 0 1"]
     vectors = []
     for index, length in enumerate(lengths):
-        lines.append(f"XR{index} top p{index} 0 rhigh w={UNIT_W:g}u l={length:g}u m=1 b=0")
+        lines.append(f"XR{index} top p{index} 0 {material} w={UNIT_W:g}u l={length:g}u m=1 b=0")
         lines.append(f"VR{index} p{index} 0 0")
         vectors.append(f"i(vr{index})")
     text = "\n".join(lines + control([(f"option temp={temperature:g}\nop", "unit", vectors)])) + "\n"
 
     def job(folder):
-        run_ngspice(text, folder, f"unit_{res}")
+        run_ngspice(text, folder, f"unit_{material}_{res}")
         return read_tables(folder, "unit", vectors, rows=1)
 
     table = workers.map([job])[0]
@@ -363,17 +363,20 @@ def _ohms(word):
     return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
 
 
-def string_network(text, offset, slope, name="ladder_string"):
-    """Conductance branches of the extracted string: rhigh units from the unit
-    line of the corner, parasitic resistors as extracted."""
+def string_network(text, units, name="ladder_string"):
+    """Conductance branches of the extracted string: resistor units from the
+    unit lines of the corner, units = {material: (offset, slope)}, parasitic
+    resistors as extracted."""
     ports, lines = subcircuit(text, name)
     branches = []
     for line in lines:
         words = line.split()
         kind = words[0][0].upper()
         if kind == "X":
-            if "rhigh" not in words:
+            material = next((word for word in words[1:] if word in units), None)
+            if material is None:
                 raise OutputError(f"unexpected device in {name}: {line}")
+            offset, slope = units[material]
             fields = dict(word.split("=", 1) for word in words if "=" in word)
             length_um = _ohms(fields["l"]) * 1e6
             branches.append((words[1], words[2], offset + slope * length_um))
@@ -428,9 +431,10 @@ def dnl_against_hand(folder, string_folder, build=None):
     if run_conditions((Path(string_folder) / "run.sp").read_text()) != (res, temperature):
         raise OutputError("the two runs are not at the same corner")
     workers = Workers(build or ROOT / "build" / "ladder_sizing")
-    offset, slope = resistor_probe(workers, res.replace("_mismatch", ""), temperature)
-    ports, branches = string_network((Path(string_folder) / "cells.spice").read_text(),
-                                     offset, slope)
+    corner = res.replace("_mismatch", "")
+    lines = {material: resistor_probe(workers, corner, temperature, material)
+             for material in ("rhigh", "rppd")}
+    ports, branches = string_network((Path(string_folder) / "cells.spice").read_text(), lines)
     hand = linearity.dnl(tap_voltages(ports, branches))
     bench = linearity.dnl(linearity.parse((folder / "run.log").read_text()))
     return hand, bench
