@@ -16,13 +16,12 @@ sessions a whole ``signoff run signoff/eoc.toml`` makes.
 2 Bench sessions
 ================
 
-The times below come from one ``.ci/run`` of commit d0e04da on a fresh clone,
+The times below come from one ``.ci/run`` of commit a39ca0a on a fresh clone,
 with an empty HOME, a PATH of the system's own bin folders only, and the run
 pinned to two cores (``taskset -c 0,1``). Each bench session is timed from the
 first file written in its run folder (``build/signoff/eoc/spec/BENCH/RUN/``)
-to the last write of its ``run.log``, with two sessions sharing the two
-cores. Every netlist is the RC-extracted one, and the benches use ngspice's
-KLU solver.
+to the last, with two sessions sharing the two cores. Every netlist is the
+RC-extracted one, and the benches use ngspice's KLU solver.
 
 .. list-table:: Bench sessions on the RC-extracted cells, two cores
    :header-rows: 1
@@ -32,24 +31,29 @@ KLU solver.
      - time (s)
    * - ``startup``
      - tt, 3.0 V and 3.6 V
-     - 38 and 29
+     - 34 and 41
    * - ``startup``
      - ss_cold, 3.0 V and 3.6 V
-     - 32 and 27
+     - 46 and 40
    * - ``startup``
      - ff_hot, 3.0 V and 3.6 V
-     - 23 and 22
+     - 32 and 28
    * - ``reference``
      - tt, ss_cold, ff_hot
-     - 7, 28 and 7
+     - 8, 31 and 8
    * - ``core_supply``
      - tt, ss_cold, ff_hot
-     - 6, 7 and 5
-   * - all twelve, one after another
+     - 6, 8 and 4
+   * - ``ladder``
+     - tt, ss_cold, ff_hot
+     - 325, 297 and 254
+   * - all fifteen, one after another
      -
-     - 231
+     - 1162
 
-The stages of the same run are listed below, as ``.ci/run`` printed them.
+The ``ladder`` bench holds each of the 64 codes for 10 µs in one transient of
+640 µs, and its three sessions take three quarters of the bench time. The
+stages of the same run are listed below, as ``.ci/run`` printed them.
 
 .. list-table:: Stages of one ``.ci/run`` on two cores
    :header-rows: 1
@@ -57,27 +61,27 @@ The stages of the same run are listed below, as ``.ci/run`` printed them.
    * - stage
      - time (s)
    * - install (apt check, ``build/venv`` with numpy, scipy, pytest, klayout)
-     - 13
-   * - ``make test`` (netlists and 283 tests)
-     - 14
+     - 15
+   * - ``make test`` (netlists and 398 tests)
+     - 29
    * - ``make layout netlists``
-     - 11
+     - 20
    * - ``make check-layout``
      - 1
-   * - ``signoff run``: DRC, LVS, extraction of 17 cells
-     - 15, 38 and 44
+   * - ``signoff run``: DRC, LVS, extraction of 20 cells
+     - 46, 48 and 89
    * - ``signoff run``: spec rows
-     - 125
-   * - ``signoff run``: 5 faults, each rebuilt and run on its row
-     - 220
+     - 670
+   * - ``signoff run``: 6 faults, each rebuilt and run on its row
+     - 808
    * - whole ``.ci/run``
-     - 384
+     - 1543
 
-The whole run took 6 minutes 24 seconds of the 60. Of the faults,
-``open_injector`` and ``mi1n_gate_vdda`` take longest (about 167 s and 147 s
-between the first and last file of their folders, running side by side),
-because their start-up runs do not settle and go on to the end of the
-transient.
+The whole run took 25 minutes 43 seconds of the 60. Of the faults,
+``shorted_ladder`` takes longest (792 s between the first and last file of its
+folder, three ``ladder`` sessions), then ``open_injector`` and
+``mi1n_gate_vdda`` (162 s each), whose start-up runs do not settle and go on
+to the end of the transient.
 
 3 Sessions still to come
 ========================
@@ -91,11 +95,9 @@ The plan's session counts for the benches not written yet are listed below.
      - sessions
    * - ``setpoint``
      - 3 corners and 40 samples
-   * - ``ladder``
-     - 3
    * - ``supply``, ``comparator``, ``regfile``
      - 3 corners × 2 supplies each
    * - ``leakage``, ``charge``, ``switch``
      - 3 each
-   * - faults
-     - 5, each with its rebuild and one row
+   * - undersized-diode fault
+     - one rebuild and the ``trim_margin`` row at 3 corners

@@ -134,6 +134,24 @@ DRC, LVS and extraction with wire resistance (``parasitics = "rc"``) in
 below come from one such run of commit b354ce2 on an 8-core machine
 (``build/signoff/eoc/spec/values.csv`` and the run logs).
 
+Those runs had the string of 189 units. The trim window study replaced it by
+168 units of the same total resistance and the same gain
+(``doc/trim_ladder.rst``), and a whole run of commit ef325cd on the new string
+gave the same figures within the printed digits except those below.
+
+.. list-table:: Figures that moved with the 168-unit string
+   :header-rows: 1
+
+   * - figure
+     - 189 units
+     - 168 units
+   * - ``reference.drift_pct`` at ss_cold
+     - 0.514 %
+     - 0.567 %
+   * - ``startup.settle_us`` at ff_hot, 3.6 V
+     - 2.28 µs
+     - 2.33 µs
+
 The benches use ngspice's KLU solver. On the RC netlists the default sparse
 solver spent most of its time in factorisation, and one operating point of the
 reference bench at ss_cold took 41 s (1,299 iterations) in a copy of that
@@ -206,8 +224,7 @@ budget   3.0   1.2    1.5   0.1
 
 ``make crossings`` runs the benches at the lock corners and at four crossings
 (``signoff/crossings.toml``) on the RC-extracted core. The figures below come
-from one such run of commit 103ea43, whose cells and benches are those of
-section 6. The drift is the
+from one such run of commit a39ca0a, on the 168-unit string. The drift is the
 ``reference`` bench's sweep over 0 °C to 100 °C, so it depends only on the
 process and passive corner.
 
@@ -215,10 +232,10 @@ process and passive corner.
 corner   process temp   passives settle (µs) margin (°) drift (%) diode (µA)
                  (°C)
 ======== ======= ====== ======== =========== ========== ========= =========
-ss_hot   ss      100    wcs      2.44        80.9       0.514     2.627
-ff_cold  ff      0      bcs      1.80        76.3       0.619     2.965
-ss_bcs   ss      0      bcs      1.85        75.4       1.391     3.412
-ff_wcs   ff      100    wcs      3.04        81.6       1.449     2.251
+ss_hot   ss      100    wcs      2.51        80.9       0.567     2.627
+ff_cold  ff      0      bcs      1.83        76.3       0.619     2.965
+ss_bcs   ss      0      bcs      1.89        75.4       1.391     3.412
+ff_wcs   ff      100    wcs      3.05        81.6       1.449     2.251
 ======== ======= ====== ======== =========== ========== ========= =========
 
 The drift is 1.391 % with ss and bcs passives and 1.449 % with ff and wcs

@@ -325,4 +325,35 @@ fault run of the same ``signoff run``.
 6 Crossings
 -----------
 
-CROSSING_RESULTS
+``make crossings`` ran the ``ladder`` bench with the other benches at the four
+crossings on commit a39ca0a, on RC-extracted layouts.
+
+.. list-table:: Ladder bench at the crossings
+   :header-rows: 1
+
+   * - corner
+     - LSB (mV)
+     - ``dnl_lsb``
+     - ``inl_lsb``
+   * - ss_hot
+     - 14.773
+     - 0.0009
+     - 0.0013
+   * - ff_cold
+     - 13.385
+     - 0.0011
+     - 0.0011
+   * - ss_bcs
+     - 15.403
+     - 0.0008
+     - 0.0006
+   * - ff_wcs
+     - 12.659
+     - 0.0015
+     - 0.0027
+
+``trim_dnl`` holds at every crossing. The trim window of section 2 covers the
+crossings by construction, with 4 codes to spare at SETPOINT 0 and 5 at
+SETPOINT 63, so the pending case of the old window at ff with wcs passives is
+closed. The calibrated codes themselves wait for the ``setpoint`` bench and
+its row ``trim_margin``.
