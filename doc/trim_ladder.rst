@@ -61,7 +61,8 @@ and the crossings and on 40 mismatch samples at tt and at ss with bcs
 passives, and then ``python3 -m weybridge_cells.sizing.ladder plan``, which
 writes ``weybridge_cells/sizing/ladder_choice.json``. The figures below are
 from that run, made on the 189-unit string that the reference study had
-chosen. The tap ratio, and with it VREF, does not depend on the unit count.
+chosen. The new string keeps the tap ratio, and on it the ``ladder`` bench
+gave VREF = 2.3771 V at tt, 0.04 % above the figure below.
 
 .. list-table:: VREF at 27 °C and 3.3 V on the extracted core
    :header-rows: 1
@@ -123,6 +124,14 @@ then 0.475 + 0.63 + 0.15 + 0.03 + 0.10 + 0.10 = 1.485 %, within the 1.5 % of
 ``setpoint_error``. The half step is taken at the highest VREF of the
 crossings with 3 sigma; at the worst lock corner (ss_cold plus 3 sigma) it is
 0.454 %.
+
+The window arithmetic was compared once with a simulation. At tt the plan puts
+SETPOINT 0 on code 19 and SETPOINT 63 on code 37 (VREF = 2.3762 V). In the
+``ladder`` bench on the extracted core and tree at tt (the run of section 4),
+the codes nearest 1.700 V and 1.952 V are 19 (1.6979 V) and 37 (1.9526 V). An
+operating point of the schematic core and tree at one code did not converge
+(gmin and source stepping failed), so the extracted bench, whose transient
+starts from the settled core, stands in for the schematic here.
 
 The string current is unchanged: the ``core_supply`` bench gave 1.155 µA at
 ff_hot against 1.2 µA (run of ``signoff run signoff/eoc.toml`` on commit
