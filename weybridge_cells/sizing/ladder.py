@@ -25,13 +25,11 @@ import numpy as np
 from .. import ROOT
 from ..checks import linearity
 from . import budget
+from .reference import SET_HIGH, SET_LOW, TRIM_TAPS
 from .spice import OutputError, Workers, control, read_tables, run_ngspice
 
 # ---- conditions --------------------------------------------------------------
 COMMAND       = "python3 -m weybridge_cells.sizing.ladder"
-SET_LOW       = 1.700
-SET_HIGH      = 1.952
-TRIM_TAPS     = 64
 CODE_MARGIN   = 2
 SIGMAS        = 3.0
 GAIN_UNITS    = (21, 8)
@@ -63,6 +61,7 @@ SETTLE_LSB    = 0.1
 LEAK_LSB      = 0.05
 TREE_SHARE    = 0.10
 VDDA_LOW      = 2.5
+HEADROOM      = 0.25
 # Comparator input device of the plan (about 250 um2), and the VSET pin: a
 # bond pad of the kit's 80 um size with every metal stacked, about 0.22 pF
 # from its Metal1 area to the substrate, and its route. A tester on the pin
@@ -242,10 +241,6 @@ def settle_time(source_ohms, switch_ohms, node_farads, load_farads, step_lsb,
     tau = (source_ohms + levels * switch_ohms) * load_farads
     tau += sum((source_ohms + k * switch_ohms) * node_farads for k in range(levels))
     return tau * math.log(step_lsb / target_lsb), tau
-
-
-def leak_shift(leak_amps, source_ohms):
-    return leak_amps * source_ohms
 
 
 def choose_switch(rows):
@@ -510,7 +505,7 @@ def check_tree(choice, build=None, log=print):
     workers = Workers(build or ROOT / "build" / "ladder_sizing")
     tree, ladder = choice["tree"], choice["ladder"]
     # VDDA at its lowest throttle point keeps the headroom above VREF
-    cold_vref = VDDA_LOW - 0.25
+    cold_vref = VDDA_LOW - HEADROOM
     lsb = cold_vref / ladder["units"]
     chosen = next(row for row in tree["widths"] if row["w_um"] == tree["switch_w_um"])
     string = (ladder["units"], ladder["first_trim_tap"])
@@ -582,17 +577,16 @@ def plan(store=STORE, build=None, log=print):
         f"codes {window.code_low}..{window.code_high}")
 
     workers = Workers(build or ROOT / "build" / "ladder_sizing")
-    offset, slope = resistor_probe(workers, "res_bcs", 100.0)
-    length = unit_length(window.units, offset, slope)
+    hot_offset, hot_slope = resistor_probe(workers, "res_bcs", 100.0)
+    length = unit_length(window.units, hot_offset, hot_slope)
+    typical_offset, typical_slope = resistor_probe(workers, "res_typ", 27.0)
+    typical_total = window.units * (typical_offset + typical_slope * length)
 
     # ---- switches at ss_cold, lowest throttle point ------------------------------
-    typical_total = OLD_STRING["units"] * sum(resistor_probe(workers, "res_typ", 27.0)
-                                              * np.array([1.0, OLD_STRING["unit_l_um"]]))
     cold_offset, cold_slope = resistor_probe(workers, "res_wcs", 0.0)
     cold_total = window.units * (cold_offset + cold_slope * length)
     worst_tap = min(window.trim_taps, key=lambda tap: abs(tap / window.units - 0.5))
     source = thevenin(cold_total, worst_tap, window.units)
-    cold_vref = corners["ss_cold"]
     switches = pmos_probe(workers, "mos_ss", "res_wcs", 0.0, SWITCH_WIDTHS, VDDA_LOW,
                           SET_HIGH)
     gate = gate_probe(workers)
@@ -610,14 +604,13 @@ def plan(store=STORE, build=None, log=print):
 
     # ---- leakage at ff, 100 C, 3.6 V ------------------------------------------
     hot = pmos_probe(workers, "mos_ff", "res_bcs", 100.0, SWITCH_WIDTHS, 3.6, SET_LOW)
-    hot_offset, hot_slope = resistor_probe(workers, "res_bcs", 100.0)
     hot_total = window.units * (hot_offset + hot_slope * length)
     hot_source = thevenin(hot_total, worst_tap, window.units)
     lsb_hot = corners["ff_hot"] / window.units
     for row, entry in zip(rows, hot):
         # one off switch beside each of the six nodes of the path
         leak = LEVELS * entry["off_amps"]
-        row["leak_lsb"] = leak_shift(leak, hot_source) / lsb_hot
+        row["leak_lsb"] = leak * hot_source / lsb_hot
 
     chosen = choose_switch(rows)
     budget_pct = budget_total(window.half_step_pct)
@@ -637,7 +630,6 @@ def plan(store=STORE, build=None, log=print):
         "tree": {"levels": LEVELS, "switch_w_um": chosen["w_um"], "switch_l_um": SWITCH_L,
                  "source_ohms_ss_cold": round(source, 1), "load_farads": load,
                  "comparator_gate_farads": gate, "pin_farads": PIN_F,
-                 "vref_ss_cold_v": cold_vref,
                  "widths": [{key: (float(f"{value:.6g}") if isinstance(value, float) else value)
                              for key, value in row.items()} for row in rows]},
     }
