@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
-# core_schematics.py    Types out the reference core schematics
+# core_schematics.py    Types out the device-table schematics
 # ------------------------------------------------------------------------------
 """Write xschem/ref_amp.sch and xschem/ref_startup.sch from the device tables
-of core_cells.py, and xschem/ref_core.sch from the symbols of gen_symbols.py.
+of core_cells.py, xschem/eoc_comparator.sch from comparator_cells.py, and
+xschem/ref_core.sch from the symbols of gen_symbols.py.
 
 Run as python3 -m weybridge_cells.sizing.core_schematics.
 """
@@ -11,7 +12,7 @@ import importlib.util
 import sys
 
 from .. import ROOT
-from .core_cells import CELLS
+from . import comparator_cells, core_cells
 from .devices import MODEL
 
 XSCHEM = ROOT / "xschem"
@@ -24,6 +25,7 @@ MOS_PINS = {"nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
             "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}}
 CAP_PINS = {"top": (0, -30), "bottom": (0, 30)}
 PER_ROW = 24
+CELLS = {**core_cells.CELLS, **comparator_cells.CELLS}
 
 
 def label(x, y, net, tag):
