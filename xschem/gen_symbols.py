@@ -31,7 +31,7 @@ SYMBOLS = {
     "ref_resistor":  ["P", "M", "SUB"],
     "ladder_string": ["VREF", "GND", "FB"] + TAPS,
     "trim_ladder":   ["VDDA", "GND", "VSET"] + [f"LQ{bit}" for bit in range(6)] + TAPS,
-    "eoc_comparator": ["VDDA", "GND", "NBIAS", "VSET", "VCELL", "OUT", "OUTB", "AOUT"],
+    "eoc_comparator": ["VDDA", "VDDO", "GND", "NBIAS", "VSET", "VCELL", "OUT", "OUTB", "AOUT"],
 }
 
 

@@ -12,7 +12,9 @@ N, P = "nmos", "pmos"
 # load mirror is not cascoded: its output resistance sets the stage gain near
 # 57 dB, which keeps the lag of the output node at a 106 V/s ramp within the
 # delay line of the set-point budget.
-PORTS = ["VDDA", "GND", "NBIAS", "VSET", "VCELL", "OUT", "OUTB", "AOUT"]
+# The output stage has its own supply pin VDDO, so that a testbench can read
+# the two budget lines apart. The controller joins it to VDDA.
+PORTS = ["VDDA", "VDDO", "GND", "NBIAS", "VSET", "VCELL", "OUT", "OUTB", "AOUT"]
 GAIN_STAGE = (
     Mos("MT",   N, 0.5, 1.0,  "tail", "NBIAS", "GND",  "GND",  series=3),
     Mos("MBP",  N, 0.5, 1.0,  "VCP",  "NBIAS", "GND",  "GND",  series=14),
@@ -38,11 +40,11 @@ GAIN_STAGE = (
 # inverters drive the switch gate demand.
 OUTPUT_STAGE = (
     Mos("MN5",  N, 1.0, 0.45, "s2",   "AOUT",  "GND",  "GND"),
-    Mos("MP5",  P, 1.2, 6.0,  "s2",   "VBP",   "VDDA", "VDDA"),
+    Mos("MP5",  P, 1.2, 6.0,  "s2",   "VBP",   "VDDO", "VDDO"),
     Mos("MAN",  N, 1.0, 0.45, "OUTB", "s2",    "GND",  "GND"),
-    Mos("MAP",  P, 2.0, 0.4,  "OUTB", "s2",    "VDDA", "VDDA"),
+    Mos("MAP",  P, 2.0, 0.4,  "OUTB", "s2",    "VDDO", "VDDO"),
     Mos("MBN",  N, 1.0, 0.45, "OUT",  "OUTB",  "GND",  "GND"),
-    Mos("MBQ",  P, 2.0, 0.4,  "OUT",  "OUTB",  "VDDA", "VDDA"),
+    Mos("MBQ",  P, 2.0, 0.4,  "OUT",  "OUTB",  "VDDO", "VDDO"),
 )
 DEVICES = GAIN_STAGE + OUTPUT_STAGE
 CELLS = {"eoc_comparator": (PORTS, DEVICES, ())}
