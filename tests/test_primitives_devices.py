@@ -47,6 +47,19 @@ def test_centred_patterns_pass():
     assert devices.check_pattern("XXAAAAXX", NETS) == ["A"]
 
 
+def test_own_source_nets_pass():
+    nets = {"A": ("DA", "G", "SA"), "B": ("DB", "G")}
+    assert devices.check_pattern("XABBAX", nets) == ["A", "B"]
+
+
+def test_own_source_needs_one_finger(tmp_path):
+    with pytest.raises(ValueError, match="nf 1"):
+        devices.centroid_pair("bad", "sg13_hv_pmos", 2.0, 1.0, "XABBAX",
+                              {"A": ("DA", "G", "SA"), "B": ("DB", "G", "SB")}, "VPB", "VPB",
+                              nf=2, root=tmp_path)
+    assert not (tmp_path / "build").exists()
+
+
 def test_off_centre_allowed_only_when_asked():
     assert devices.check_pattern("XAABX", NETS, centroid=False) == ["A", "B"]
 
@@ -187,12 +200,34 @@ def _tcl(tmp_path, body):
     "wb::device_row sg13_hv_nmos 0.5 1.0 1 XABX {A {D G} B {E G}} S GND 0 0 0 1\n",
     "wb::device_row sg13_hv_nmos 0.5 1.0 3 XAX {A {D G}} S GND\n",
     "wb::join_rows [list [wb::device_row sg13_hv_nmos 0.5 1.0 1 XAX {A {D G}} S GND]] {NONE} -2\n",
+    "wb::device_row sg13_hv_nmos 0.5 1.0 2 XAX {A {D G T}} S GND\n",
+    "wb::device_row sg13_hv_nmos 0.5 1.0 1 XAAX {A {D G T}} S GND 0 0 0 1\n",
 ])
 def test_bad_row_calls_fail_in_magic(tmp_path, body):
     from weybridge_cells import magic
 
     with pytest.raises(magic.MagicError):
         _tcl(tmp_path, body)
+
+
+@pytest.mark.magic
+def test_own_sources_rise_to_tracks(tmp_path):
+    output = _tcl(tmp_path, "set row [wb::device_row sg13_hv_pmos 2.0 1.0 1 XABCX "
+                            "{A {D1 G S1} B {D2 G S2} C {D3 G}} S VPB]\n"
+                            "puts \"TRACKS [dict keys [dict get $row tracks]]\"\n"
+                            "puts \"BUS [dict get $row source_bus]\"\n")
+    tracks = next(line for line in output.splitlines() if line.startswith("TRACKS ")).split()[1:]
+    assert tracks == ["D1", "G", "S1", "D2", "S2", "D3", "VPB"]
+    bus = next(line for line in output.splitlines() if line.startswith("BUS ")).split()[1:]
+    assert float(bus[2]) - float(bus[0]) == pytest.approx(0.26)
+
+
+@pytest.mark.magic
+def test_own_source_pair_builds(tmp_path):
+    gds = devices.centroid_pair("t_own", "sg13_hv_pmos", 2.0, 1.0, "XABBAX",
+                                {"A": ("DA", "G", "SA"), "B": ("DB", "G", "SB")}, "VPB", "VPB",
+                                nf=1, root=tmp_path)
+    assert gds.stat().st_size > 1000
 
 
 @pytest.mark.magic

@@ -38,11 +38,13 @@ proc wb::via_at {type x y} {
 # Draw a row of units of nf 1 or 2 following pattern, for example XABBAX.
 # For nf 2 the source is in the middle and the drains outside. X is a dummy
 # whose drains, source and gate are tied to the body net. nets maps each
-# device letter to {drain gate}. The sources of every active unit share one
-# Metal1 bus, named source. When source equals body, the bus is joined to the
-# guard ring. A substrate ring (an n-well ring for PMOS) is drawn around the
-# row, and one Metal3 track for each net is drawn above it. With source_track
-# the source bus also rises to a track of its own at the right end of the row.
+# device letter to {drain gate}, or to {drain gate source} for a letter with
+# a source of its own (nf 1 only), which rises on Metal2 to that net's track.
+# The sources of every other active unit share one Metal1 bus, named source.
+# When source equals body, the bus is joined to the guard ring. A substrate
+# ring (an n-well ring for PMOS) is drawn around the row, and one Metal3 track
+# for each net is drawn above it. With source_track the source bus also rises
+# to a track of its own at the right end of the row.
 # With stack, the active units (nf 1, one letter) are joined in series from
 # source at the left to the letter's drain at the right, with one gate.
 # Returns a dict of track positions and the ring box.
@@ -54,6 +56,17 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {sourc
         error "device_row: a stack needs nf 1 and one device letter"
     }
     if {$stack} { set source_track 1 }
+    set own_sources {}
+    dict for {letter terminals} $nets {
+        if {[llength $terminals] == 3} {
+            dict set own_sources $letter [lindex $terminals 2]
+        } elseif {[llength $terminals] != 2} {
+            error "device_row: nets of $letter must be {drain gate} or {drain gate source}"
+        }
+    }
+    if {[dict size $own_sources] > 0 && ($nf != 1 || $stack)} {
+        error "device_row: a source of its own needs nf 1 and no stack"
+    }
     if {![dict exists $::wb::box_offsets $device]} {
         error "device_row: unknown device $device"
     }
@@ -100,7 +113,11 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {sourc
             if {[lsearch -exact $tracks $net] < 0} { lappend tracks $net }
         }
     }
-    set source_track [expr {$source_track && $source ne $body}]
+    set shared 0
+    foreach role [split $pattern ""] {
+        if {$role ne "X" && ![dict exists $own_sources $role]} { set shared 1 }
+    }
+    set source_track [expr {$source_track && $source ne $body && $shared}]
     if {$source_track && [lsearch -exact $tracks $source] < 0} {
         lappend tracks $source
     }
@@ -141,7 +158,7 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {sourc
     set source_shift [expr {$nf == 2 ? 0.0 : $pitch_f / 2.0}]
     foreach entry $centres {
         lassign $entry role cx
-        if {$role eq "X"} continue
+        if {$role eq "X" || [dict exists $own_sources $role]} continue
         set sx [expr {$cx + $source_shift}]
         if {$active_x1 eq ""} { set active_x1 [expr {$sx - 0.13}] }
         set active_x2 [expr {$sx + 0.13}]
@@ -152,6 +169,8 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {sourc
         set ring_x1 [lindex $ring 0]
         set ring_x2 [lindex $ring 2]
         wb::rect metal1 [expr {$ring_x1 + 0.02}] $bus_y1 [expr {$ring_x2 - 0.02}] $bus_y2
+    } elseif {!$shared} {
+        # every active unit has a source of its own
     } elseif {$source_track} {
         set riser_x [expr {$row_x2 + $::wb::riser_offset}]
         set bus_mid [expr {($bus_y1 + $bus_y2) / 2.0}]
@@ -205,7 +224,14 @@ proc wb::device_row {device w l nf pattern nets source body {x0 0} {y0 0} {sourc
             if {$sx > [lindex $drains end]} { set strap_x2 [expr {$sx + $hv}] }
         } else {
             lassign [dict get $nets $role] drain_net gate_net
-            wb::rect metal1 [expr {$sx - 0.13}] $bus_y1 [expr {$sx + 0.13}] [expr {$diff_bot + 0.14}]
+            if {[dict exists $own_sources $role]} {
+                set sy [dict get $track_y [dict get $own_sources $role]]
+                wb::via_at via1 $sx $diff_mid
+                wb::rect metal2 [expr {$sx - $hv}] [expr {$diff_mid - $hv}] [expr {$sx + $hv}] [expr {$sy + $hv}]
+                wb::via_at via2 $sx $sy
+            } else {
+                wb::rect metal1 [expr {$sx - 0.13}] $bus_y1 [expr {$sx + 0.13}] [expr {$diff_bot + 0.14}]
+            }
         }
         wb::rect metal2 $strap_x1 [expr {$diff_mid - $hs}] $strap_x2 [expr {$diff_mid + $hs}]
 

@@ -61,9 +61,9 @@ def check_pattern(pattern, nets, centroid=True):
     for letter in letters:
         if letter not in nets:
             raise ValueError(f"device {letter} of pattern {pattern!r} has no nets")
-        drain_gate = nets[letter]
-        if len(drain_gate) != 2 or not all(isinstance(n, str) and n for n in drain_gate):
-            raise ValueError(f"nets of {letter} must be (drain, gate) names")
+        terminals = nets[letter]
+        if len(terminals) not in (2, 3) or not all(isinstance(n, str) and n for n in terminals):
+            raise ValueError(f"nets of {letter} must be (drain, gate) or (drain, gate, source) names")
     if centroid:
         middle = (len(pattern) - 1) / 2
         for letter in letters:
@@ -89,7 +89,7 @@ def check_ring(kind, box):
 
 
 def _tcl_dict(nets):
-    return " ".join(f"{letter} {{{drain} {gate}}}" for letter, (drain, gate) in sorted(nets.items()))
+    return " ".join(f"{letter} {{{' '.join(terminals)}}}" for letter, terminals in sorted(nets.items()))
 
 
 def _prelude(names):
@@ -102,6 +102,8 @@ def centroid_pair(cell, device, w, l, pattern, nets, source, body, nf=2, root=RO
     if nf not in (1, 2):
         raise ValueError(f"nf must be 1 or 2, not {nf!r}")
     check_pattern(pattern, nets, centroid=True)
+    if nf != 1 and any(len(nets[letter]) == 3 for letter in set(pattern) - {"X"}):
+        raise ValueError("a device with a source of its own needs nf 1")
     for name in (source, body):
         if not isinstance(name, str) or not name:
             raise ValueError("source and body need net names")
