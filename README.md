@@ -84,7 +84,7 @@ arguments and raise `ValueError` before Magic runs.
 | primitive | Tcl procedure | draws |
 |---|---|---|
 | `guard_ring` | `wb::guard_ring` | a substrate (p) or n-well (n) tap ring with contacts and a Metal1 ring around a box |
-| `centroid_pair` | `wb::device_row` | a row of nf 2 units in a common-centroid pattern, dummies tied to the body, Metal3 tracks, guard ring |
+| `centroid_pair` | `wb::device_row` | a row of nf 2 units in a common-centroid pattern, dummies tied to the body, Metal3 tracks, guard ring; single-finger devices may each have a source of their own |
 | `centroid_mirror` | `wb::centroid_mirror` | a 1:N mirror as a common-centroid row, reference diode connected, with dummies and guard ring |
 | rows joined by net | `wb::join_rows` | Metal4 columns left of stacked rows, joining their Metal3 tracks of one net; a row may raise its source bus to a track |
 | `mim_cap` | `wb::mim_cap` | a cap_cmim with its bottom plate on a Metal5 tab and its top plate on TopMetal1, both brought down to Metal3 pads |
@@ -113,6 +113,7 @@ each in DRC, LVS and extraction with wire resistance (`parasitics = "rc"`).
 | `ref_resistor` | R as 13 rppd units and one rhigh unit in series | P, M, SUB |
 | `ladder_string` | 168 rhigh units with the feedback tap and 64 trim taps | VREF, GND, FB, T0 to T63 |
 | `trim_ladder` | the six-level PMOS switch tree from T0 to T63 onto VSET, and six inverters that make LQB0 to LQB5 | VDDA, GND, VSET, LQ0 to LQ5, T0 to T63 |
+| `eoc_comparator` | folded-cascode stage with an NMOS input pair, hysteresis branch MH and MS, and an output stage on VDDO of MN5 against MP5 and two inverters | VDDA, VDDO, GND, NBIAS, VSET, VCELL, OUT, OUTB, AOUT |
 
 Each block of `ref_core` is drawn by its own layout script and placed as a
 whole (`wb::draw_block`, `wb::place_block`), so the block and the core stay the
