@@ -23,7 +23,7 @@ endif
 
 export PDK_ROOT
 
-.PHONY: all venv layout netlists schematics signoff crossings test check-layout sizing ladder-window clean
+.PHONY: all venv layout netlists schematics signoff crossings test check-layout sizing comparator-sizing ladder-window clean
 
 all: layout netlists
 
@@ -65,6 +65,9 @@ sizing: | $(READY)
 	$(PYTHON) -m weybridge_cells.sizing.reference
 	$(PYTHON) -m weybridge_cells.sizing.plans
 	$(MAKE) schematics
+
+comparator-sizing: netlists | $(READY)
+	$(PYTHON) -m weybridge_cells.sizing.comparator
 
 # The trim window is placed on VREF at 27 C and 3.3 V of the extracted core at
 # every lock corner and crossing, with the mismatch of 40 samples at tt and at

@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------------------
+# test_sizing_comparator.py     Hand analysis of the comparator
+# ------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from weybridge_cells.sizing import comparator, comparator_cells
+from weybridge_cells.sizing.spice import OutputError
+
+
+# ---- offset -------------------------------------------------------------------
+def test_pair_alone_by_hand():
+    # 6 units of 7/6 um: sqrt(2) x 7 mV um / sqrt(252 um2)
+    assert comparator.pelgrom_offset(1e-6, 0.0, 0.0) == pytest.approx(math.sqrt(2) * 7e-3 / math.sqrt(252))
+
+
+def test_loads_add_by_their_gm_ratio():
+    alone = comparator.pelgrom_offset(10e-6, 0.0, 0.0)
+    loaded = comparator.pelgrom_offset(10e-6, 0.0, 5e-6)
+    load = math.sqrt(2) * 7e-3 / math.sqrt(6 * 4.0 * 2.0) * 0.5
+    assert loaded == pytest.approx(math.hypot(alone, load))
+
+
+@pytest.mark.parametrize("args", [(0.0, 1e-6, 1e-6), (1e-6, -1e-9, 0.0), (1e-6, 0.0, -1e-9)])
+def test_offset_refuses_bad_gm(args):
+    with pytest.raises(ValueError):
+        comparator.pelgrom_offset(*args)
+
+
+def test_offset_line_is_015_percent_of_19_v():
+    assert comparator.OFFSET_3SIGMA == pytest.approx(2.85e-3)
+
+
+# ---- gain and lag -------------------------------------------------------------
+def test_cascode_by_hand():
+    # ro (1 + gm ro) over a 10 MOhm source: 1 MOhm x 51 x 10 MOhm + 1 MOhm
+    g = comparator.cascode_conductance(50e-6, 0.0, 1e-6, 1e-7)
+    assert 1.0 / g == pytest.approx((1 + 50) * 1e7 + 1e6)
+
+
+def test_gain_by_hand():
+    assert comparator.stage_gain(10e-6, 10e-9, 0.0) == pytest.approx(1000.0)
+    assert comparator.stage_gain(10e-6, 5e-9, 5e-9) == pytest.approx(1000.0)
+
+
+def test_lag_by_hand():
+    # 30 fF on 100 MOhm
+    assert comparator.lag(30e-15, 1e-8) == pytest.approx(3e-6)
+
+
+@pytest.mark.parametrize("args", [(0.0, 1e-8), (1e-15, 0.0), (-1e-15, 1e-8)])
+def test_lag_refuses(args):
+    with pytest.raises(ValueError):
+        comparator.lag(*args)
+
+
+@pytest.mark.parametrize("args", [(0.0, 0.0, 1e-6, 1e-7), (1e-5, -1.0, 1e-6, 1e-7), (1e-5, 0.0, 0.0, 1e-7)])
+def test_cascode_refuses(args):
+    with pytest.raises(ValueError):
+        comparator.cascode_conductance(*args)
+
+
+# ---- saturation margin ----------------------------------------------------------
+@pytest.mark.parametrize("margins, device", [({"MI1": 0.30, "MN2": 0.049}, "MN2"),
+                                             ({"MI1": 0.049, "MN2": 0.30}, "MI1")])
+def test_worst_margin_either_order(margins, device):
+    name, value = comparator.worst_margin(margins)
+    assert name == device
+    assert value == pytest.approx(0.049)
+    assert value < comparator.SATURATION_MIN
+
+
+def test_worst_margin_refuses():
+    with pytest.raises(ValueError):
+        comparator.worst_margin({})
+    with pytest.raises(ValueError):
+        comparator.worst_margin({"MI1": float("nan")})
+
+
+# ---- sweeps ---------------------------------------------------------------------
+def test_crossing_by_hand():
+    found = comparator.first_crossing([0.0, 1.0, 2.0, 3.0], [3.0, 3.0, 1.0, 0.0], 1.5, falling=True)
+    assert found == (pytest.approx(1.75), 2)
+    assert comparator.first_crossing([0.0, 1.0], [3.0, 3.0], 1.5, falling=True) is None
+    with pytest.raises(OutputError):
+        comparator.first_crossing([0.0, 1.0], [0.0, 3.0], 1.5, falling=True)
+
+
+def test_sigma_refuses():
+    with pytest.raises(ValueError):
+        comparator.sigma([1.0])
+    with pytest.raises(ValueError):
+        comparator.sigma([1.0, float("inf")])
+
+
+# ---- device table -----------------------------------------------------------------
+def test_hysteresis_variant_holds_ms_off():
+    held = {device.name: device for device in comparator.devices(hysteresis=False)}
+    assert held["MS"].g == "VDDA"
+    assert {device.name: device for device in comparator.devices()}["MS"].g == "OUT"
+
+
+def test_output_stage_on_vddo():
+    for device in comparator_cells.OUTPUT_STAGE:
+        if device.kind == "pmos":
+            assert device.s == "VDDO" and device.b == "VDDO"
+    for device in comparator_cells.GAIN_STAGE:
+        assert "VDDO" not in (device.d, device.g, device.s, device.b)

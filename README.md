@@ -56,7 +56,7 @@ The repository is laid out as below.
 | `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (deliberate test bugs as patches) |
-| `doc/` | the sizing study, the reference core, the trimmed tap ladder, the design review table and the CI time budget |
+| `doc/` | the sizing study, the reference core, the trimmed tap ladder, the comparator, the design review table and the CI time budget |
 
 ## 3 Make targets
 
@@ -73,6 +73,7 @@ The Makefile targets are listed below.
 | `crossings` | the benches at four crossing corners, outside CI (`signoff/crossings.toml`) |
 | `ladder-window` | the reference bench at every lock corner and crossing and on 40 mismatch samples at tt and at ss with bcs passives, then the window and switch plan in `weybridge_cells/sizing/ladder_choice.json` (`doc/trim_ladder.rst`) |
 | `sizing` | the reference sizing study, which rewrites `doc/reference_sizing.rst`, the choice in `weybridge_cells/sizing/reference_choice.json`, the layout plans and the generated schematics |
+| `comparator-sizing` | the comparator's hand analysis against its schematic, with 40 mismatch samples at tt (`doc/comparator.rst`) |
 | `test` | the pytest suite |
 
 ## 4 Primitives
@@ -129,6 +130,11 @@ by `python3 -m weybridge_cells.sizing.plans` from the ladder study and read by
 the layout script and the schematic generator, and
 `tests/test_trim_ladder.py` checks the selection on the schematic netlist at
 six codes.
+
+`eoc_comparator` is sized by `make comparator-sizing` against its schematic
+(`doc/comparator.rst`). Its benches `comparator` and `comparator_offset` do
+not complete on the extracted netlists yet, so their rows stand in
+`signoff/pending` with the schematic figures.
 
 ## 6 Reference sizing
 
