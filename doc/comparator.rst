@@ -136,7 +136,7 @@ least drain-source margin past saturation (``vsat`` of the model) of the
 gain-stage devices, at 50 µV below the trip point. The 3 pF load on OUT
 stands in for the pass switch's gate.
 
-The figures below come from one such run of this commit on the schematic.
+The figures below come from one such run of commit 09f281f on the schematic.
 
 ======================= ======= ===== ===== ===== ===== ===== ===== ===== ===== ===== ===========
 case                    trip    sweep AC    hand  pole  lag   delay hand  hyst  hand  least sat.
@@ -171,7 +171,10 @@ The offset is the rising trip point less VSET. The Pelgrom sum of the pair,
 the fold sources and the load mirror, each referred to the input by its gm
 over the pair's, gives one sigma of 0.869 mV at tt, so 3 sigma is 2.61 mV
 against the 0.15 % line of the set-point budget (2.85 mV at 1.9 V, rounded to
-2.9 mV in the row ``comparator_offset``). STUDY_MC_SENTENCE
+2.9 mV in the row ``comparator_offset``). The same study's 40 mismatch
+samples at tt (seeds 1 to 40, DC sweeps of the schematic with the kit's
+mismatch models) give a mean of −0.18 mV and a sigma of 0.820 mV, so 3 sigma
+is 2.46 mV, 6 % below the Pelgrom figure.
 
 5 Layout
 --------
@@ -216,19 +219,24 @@ diode MD, fed with the core's diode current at tt, and prints the rising trip
 point of one 20 V/s ramp, for the row ``comparator_offset`` (40 samples,
 3 sigma about the mean).
 
-Neither bench completes on the extracted netlists yet. On the joined
-``ref_core`` and ``eoc_comparator`` the operating point needs ngspice's
-transient fallback (gmin and source stepping fail), and the transient stops
-with a timestep too small at a node of ``ladder_string`` at the rising trip
-point of the first ramp (VCELL 0.13 mV above VSET at tt and 3.0 V), with Gear
-and with trapezoid integration, with and without the 3 pF load. Up to that
-point the run at tt and 3.0 V read a gain of 59.8 dB and an uncorrected trip
-point 0.13 mV above VSET. With the trapezoid rule and the default reltol a
-switching edge took minutes. On the comparator alone the offset bench's
-operating point fails with singular matrices at nodes of the MBP stack. The
-rows ``comparator_gain``, ``comparator_delay``, ``comparator_offset``,
+Neither bench completes on the extracted netlists yet. In a ``signoff run``
+of commit 09f281f, five of the six ``comparator`` runs failed at the
+operating point (ngspice's transient fallback stopped with a timestep too
+small at a node of ``ladder_string``), and the run at tt and 3.6 V stopped at
+the rising trip point of its first ramp (173 µs) with a timestep too small at
+a ground node of ``ladder_string``. Trial runs of the same deck at tt and
+3.0 V stopped at the same point with Gear and with trapezoid integration,
+with and without the 3 pF load, and read a gain of 59.8 dB and an
+uncorrected trip point 0.13 mV above VSET up to there. With the trapezoid
+rule and the default reltol each switching edge took minutes. On the
+comparator alone the offset bench's operating point fails with singular
+matrices at nodes of the MBP stack, and its runs reach the 3-minute
+time-out. The rows ``comparator_gain``, ``comparator_delay``,
 ``budget_comparator`` and ``budget_output`` therefore stand in
-``signoff/pending`` with the schematic figures of sections 3 and 4.
+``signoff/pending`` with the schematic figures of sections 3 and 4. The row
+``comparator_offset`` is written in the pending list and not yet in
+``signoff/eoc.toml``, because 40 runs to the time-out would take an hour of
+CI.
 
 7 Not done
 ----------

@@ -46,7 +46,9 @@ repository now. A test that does not exist yet has a row in
        1.5 % fails); ``setpoint`` bench.
      - budget yes, bench no; the window on the measured VREF spread gives a
        half step of 0.475 % at the bottom and a total of 1.485 %
-       (``doc/trim_ladder.rst``)
+       (``doc/trim_ladder.rst``). The comparator pair's offset is 2.61 mV at
+       3 sigma by the Pelgrom sum on the schematic (``doc/comparator.rst``),
+       and the row ``comparator_offset`` on the extracted layout is pending.
    * - DR-3
      - One batch run per calibration step gave thousands of transient runs,
        hours on two cores.
@@ -428,6 +430,11 @@ given.
      - The input range covers 1.70 V to 1.96 V with VDDA at the lowest
        throttle point of about 2.5 V at ss and 0 °C (DR-11). The delay at
        106 V/s is at most 5 µs, its line of the set-point budget (DR-14).
+       The schematic study of ``doc/comparator.rst`` shows both (least
+       saturation margin 198 mV at 2.5 V, delay 2.83 µs to 3.48 µs); the
+       benches on the extracted layout do not complete yet and stand in
+       ``signoff/pending`` as ``eoc:spec:comparator_gain`` and
+       ``eoc:spec:comparator_delay``.
    * - ``trim_ladder``
      - VSET keeps its accuracy with VDDA down to the lowest throttle point of
        about 2.5 V (DR-11).
