@@ -224,8 +224,10 @@ of commit 09f281f, five of the six ``comparator`` runs failed at the
 operating point (ngspice's transient fallback stopped with a timestep too
 small at a node of ``ladder_string``), and the run at tt and 3.6 V stopped at
 the rising trip point of its first ramp (173 µs) with a timestep too small at
-a ground node of ``ladder_string``. Trial runs of the same deck at tt and
-3.0 V stopped at the same point with Gear and with trapezoid integration,
+a ground node of ``ladder_string``. In the fresh-clone CI run of commit
+a47b13d all six runs failed at the operating point. Trial runs of the same
+deck at tt and 3.0 V stopped at the same point with Gear and with trapezoid
+integration,
 with and without the 3 pF load, and read a gain of 59.8 dB and an
 uncorrected trip point 0.13 mV above VSET up to there. With the trapezoid
 rule and the default reltol each switching edge took minutes. On the

@@ -108,3 +108,17 @@ def test_output_stage_on_vddo():
             assert device.s == "VDDO" and device.b == "VDDO"
     for device in comparator_cells.GAIN_STAGE:
         assert "VDDO" not in (device.d, device.g, device.s, device.b)
+
+
+# ---- printed values -----------------------------------------------------------------
+def test_printed_values(tmp_path):
+    from weybridge_cells.sizing.spice import printed_values
+    log = tmp_path / "op.log"
+    log.write_text("v(aout) = 5.0e-01\ni(vcmp_a) = -1.2e-06\n")
+    values = printed_values(log, ["v(aout)", "I(VCMP_A)"])
+    assert values == {"v(aout)": 0.5, "i(vcmp_a)": -1.2e-06}
+    with pytest.raises(OutputError, match="lacks"):
+        printed_values(log, ["v(out)"])
+    log.write_text("v(aout) = 5.0x-01\n")
+    with pytest.raises(OutputError, match="garbled"):
+        printed_values(log, ["v(aout)"])

@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 
 from .. import ROOT
 from . import core_cells
-from .spice import NgspiceError, OutputError, parse_table, run_ngspice
+from .spice import NgspiceError, parse_table, printed_values, run_ngspice
 
 # ---- conditions --------------------------------------------------------------
 COMMAND     = "python3 -m weybridge_cells.sizing.amplifier"
@@ -218,17 +217,7 @@ def operating_point(corner, folder=None):
                      + [".control", "set num_threads=1", "save all " + " ".join(probes + list(diode)),
                         "op", "print " + " ".join(nodes + probes + list(diode)), "quit", ".endc", ".end"])
     run_ngspice(text, folder, "op")
-    log = (folder / "op.log").read_text()
-    values = {}
-    for key, number in re.findall(r"^(\S+) = (\S+)$", log, re.M):
-        try:
-            values[key.lower()] = float(number)
-        except ValueError:
-            raise OutputError(f"garbled value {number!r} for {key}") from None
-    missing = [key for key in nodes + probes + list(diode) if key.lower() not in values]
-    if missing:
-        raise OutputError(f"{folder}/op.log lacks {missing[:3]}")
-    return values
+    return printed_values(folder / "op.log", nodes + probes + list(diode))
 
 
 def branch_currents(values):

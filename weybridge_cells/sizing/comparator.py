@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -13,8 +12,7 @@ import numpy as np
 from .. import ROOT
 from ..checks import comparator as figures
 from . import amplifier, comparator_cells
-from .devices import Mos
-from .spice import OutputError, Workers, read_tables, run_ngspice
+from .spice import OutputError, Workers, printed_values, read_tables, run_ngspice
 
 # ---- conditions --------------------------------------------------------------
 COMMAND     = "python3 -m weybridge_cells.sizing.comparator"
@@ -215,16 +213,7 @@ def small_signal(case, trip, folder):
                 "ac dec 40 1 1e9", "let gain_re = real(v(aout))", "let gain_im = imag(v(aout))",
                 "wrdata ac_0.txt gain_re gain_im"]
     run_ngspice(deck(case, analyses, hysteresis=False), folder, "small")
-    log = (Path(folder) / "small.log").read_text()
-    values = {}
-    for key, number in re.findall(r"^(\S+) = (\S+)$", log, re.M):
-        try:
-            values[key.lower()] = float(number)
-        except ValueError:
-            raise OutputError(f"garbled value {number!r} for {key}") from None
-    missing = [key for key in nodes + probes if key.lower() not in values]
-    if missing:
-        raise OutputError(f"{folder}/small.log lacks {missing[:3]}")
+    values = printed_values(Path(folder) / "small.log", nodes + probes)
     table = read_tables(folder, "ac", ["gain_re", "gain_im"])
     gain = np.abs(table["gain_re"] + 1j * table["gain_im"])
     pole = float(np.interp(-gain[0] / math.sqrt(2.0), -gain, table["scale"]))
@@ -249,11 +238,8 @@ def currents(case, folder):
     for offset in (-SWEEP_BELOW, SWEEP_BELOW):
         analyses = [f"alter vcell dc = {case.vset + offset:.9g}", "op", "print i(vcmp_a) i(vcmp_o)"]
         run_ngspice(deck(case, analyses), folder, "supply")
-        log = (Path(folder) / "supply.log").read_text()
-        found = dict(re.findall(r"^(i\(vcmp_[ao]\)) = (\S+)$", log, re.M))
-        if len(found) != 2:
-            raise OutputError(f"{folder}/supply.log lacks the supply currents")
-        result.append((-float(found["i(vcmp_a)"]), -float(found["i(vcmp_o)"])))
+        found = printed_values(Path(folder) / "supply.log", ["i(vcmp_a)", "i(vcmp_o)"])
+        result.append((-found["i(vcmp_a)"], -found["i(vcmp_o)"]))
     return result
 
 

@@ -7,6 +7,7 @@ name, row count and value checked."""
 
 import os
 import queue
+import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -66,6 +67,21 @@ def run_ngspice(text, folder, stem):
     if result.returncode != 0 or bad:
         raise NgspiceError(f"ngspice failed on {deck} (exit {result.returncode})\n" + "\n".join(bad[:10]))
     return folder
+
+
+def printed_values(path, keys):
+    """Values that ngspice printed as `name = value` in a log, every key present."""
+    path = Path(path)
+    values = {}
+    for key, number in re.findall(r"^(\S+) = (\S+)$", path.read_text(), re.M):
+        try:
+            values[key.lower()] = float(number)
+        except ValueError:
+            raise OutputError(f"garbled value {number!r} for {key}") from None
+    missing = [key for key in keys if key.lower() not in values]
+    if missing:
+        raise OutputError(f"{path} lacks {missing[:3]}")
+    return values
 
 
 def parse_table(text, vectors, rows=None):
