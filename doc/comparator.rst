@@ -156,8 +156,10 @@ ff_hot 2.5 V 1.96 V     1.96003 62.0  62.9  62.9  38.7  4.12  2.88  2.69  5.03  
 In the 2.5 V cases only the comparator runs at 2.5 V, and the core keeps its
 corner supply, because VREF at ss and 0 °C (2.485 V) cannot be held at that
 supply. The sweep, AC and hand gains agree within 1.2 dB. The hand delay is
-0.7 µs below the ramp's delay, because the hand model leaves out the wiring
-and the time that the output stage takes to switch. The systematic offset is
+0.2 µs to 0.7 µs below the ramp's delay, because the hand model leaves out
+the wiring and the time that the output stage takes to switch. The study
+exits non-zero when a figure passes its line or a hand figure lies more
+than a factor of 2 from its simulation. The systematic offset is
 at most 0.05 mV.
 
 At ff_hot and 3.6 V the gain stage and its bias draw 1.370 µA from VDDA

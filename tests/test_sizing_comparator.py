@@ -122,3 +122,39 @@ def test_printed_values(tmp_path):
     log.write_text("v(aout) = 5.0x-01\n")
     with pytest.raises(OutputError, match="garbled"):
         printed_values(log, ["v(aout)"])
+
+
+# ---- lines of the study ---------------------------------------------------------------
+def study_result(gain=1000.0, delay=3e-6, margin=0.2, hysteresis=4e-3, hand_scale=1.0):
+    case = comparator.Case(comparator.amplifier.CORNER["tt"], 3.0)
+    sweep = {"gain": gain, "gain_db": 20 * math.log10(gain), "hysteresis_mv": hysteresis * 1e3}
+    hand = {"gain": gain * hand_scale, "tau_first": delay * hand_scale * 0.9, "tau_second": delay * hand_scale * 0.1,
+            "hysteresis": hysteresis * hand_scale, "margins": {"MI1": 0.3, "MN2": margin}}
+    return {"case": case, "sweep": sweep, "ac_gain": gain, "pole": 40e3, "hand": hand, "delay": delay}
+
+
+def test_study_passes_inside_every_line():
+    assert comparator.misses([study_result()], 1.37e-6, 0.1e-6, 2.5e-3) == []
+
+
+@pytest.mark.parametrize("result, supply, names", [
+    (dict(gain=310.0), (1.37e-6, 0.1e-6, 2.5e-3), ["gain"]),
+    (dict(delay=5.01e-6), (1.37e-6, 0.1e-6, 2.5e-3), ["delay"]),
+    (dict(margin=0.049), (1.37e-6, 0.1e-6, 2.5e-3), ["MN2"]),
+    (dict(hand_scale=2.1), (1.37e-6, 0.1e-6, 2.5e-3), ["gain", "delay", "hysteresis"]),
+    (dict(hand_scale=0.49), (1.37e-6, 0.1e-6, 2.5e-3), ["gain", "delay", "hysteresis"]),
+    ({}, (1.81e-6, 0.1e-6, 2.5e-3), ["gain stage"]),
+    ({}, (1.37e-6, 0.81e-6, 2.5e-3), ["output stage"]),
+    ({}, (1.37e-6, 0.1e-6, 2.86e-3), ["offset"]),
+])
+def test_study_misses_just_past_each_line(result, supply, names):
+    found = comparator.misses([study_result(**result)], *supply)
+    assert len(found) == len(names)
+    for line, name in zip(found, names):
+        assert name in line
+
+
+def test_agreement_by_a_factor_of_two():
+    assert comparator.agrees(2.0, 1.0) and comparator.agrees(1.0, 2.0)
+    assert not comparator.agrees(2.01, 1.0) and not comparator.agrees(1.0, 2.01)
+    assert not comparator.agrees(0.0, 1.0)

@@ -15,7 +15,6 @@ from . import amplifier, comparator_cells
 from .spice import OutputError, Workers, printed_values, read_tables, run_ngspice
 
 # ---- conditions --------------------------------------------------------------
-COMMAND     = "python3 -m weybridge_cells.sizing.comparator"
 BUILD       = ROOT / "build" / "comparator_sizing"
 SET_POINT   = 1.900
 RANGE       = (1.700, 1.960)
@@ -105,6 +104,41 @@ def worst_margin(margins):
             raise ValueError(f"{name}: margin is not finite")
     name = min(margins, key=margins.get)
     return name, margins[name]
+
+
+def agrees(computed, simulated):
+    """A computed figure within a factor of 2 of its simulation."""
+    if computed <= 0.0 or simulated <= 0.0:
+        return False
+    return 0.5 <= computed / simulated <= 2.0
+
+
+def misses(results, gain_stage, output_stage, offset_3sigma):
+    """Every figure of the study past its line, or a hand figure off its simulation by 2."""
+    found = []
+    for result in results:
+        case, sweep, hand = result["case"], result["sweep"], result["hand"]
+        tag = f"{case.corner.name} {case.vdda:.2f} V {case.vset:.2f} V"
+        if sweep["gain_db"] < GAIN_MIN_DB:
+            found.append(f"{tag}: gain {sweep['gain_db']:.1f} dB below {GAIN_MIN_DB:g} dB")
+        if result["delay"] > DELAY_MAX:
+            found.append(f"{tag}: delay {result['delay'] * 1e6:.2f} us past {DELAY_MAX * 1e6:g} us")
+        device, margin = worst_margin(hand["margins"])
+        if margin < SATURATION_MIN:
+            found.append(f"{tag}: {device} {margin * 1e3:.0f} mV into saturation, below {SATURATION_MIN * 1e3:g} mV")
+        pairs = (("gain", hand["gain"], sweep["gain"]), ("AC gain", result["ac_gain"], sweep["gain"]),
+                 ("delay", hand["tau_first"] + hand["tau_second"], result["delay"]),
+                 ("hysteresis", hand["hysteresis"], sweep["hysteresis_mv"] / 1000.0))
+        for name, computed, simulated in pairs:
+            if not agrees(computed, simulated):
+                found.append(f"{tag}: {name} {computed:.4g} against {simulated:.4g} simulated")
+    if gain_stage > BUDGET_GAIN:
+        found.append(f"gain stage {gain_stage * 1e6:.3f} uA past {BUDGET_GAIN * 1e6:g} uA")
+    if output_stage > BUDGET_OUTPUT:
+        found.append(f"output stage {output_stage * 1e6:.3f} uA past {BUDGET_OUTPUT * 1e6:g} uA")
+    if offset_3sigma > OFFSET_3SIGMA:
+        found.append(f"offset {offset_3sigma * 1e3:.3f} mV at 3 sigma past {OFFSET_3SIGMA * 1e3:.2f} mV")
+    return found
 
 
 def sigma(values):
@@ -347,13 +381,23 @@ def main(argv=None):
           f"(line {BUDGET_OUTPUT * 1e6:g})")
 
     tt = next(result for result in results if result["case"].corner.name == "tt")
+    pelgrom = 3.0 * tt["hand"]["sigma_offset"]
     print(f"tt: Pelgrom offset sigma {tt['hand']['sigma_offset'] * 1e3:.3f} mV, "
-          f"3 sigma {3e3 * tt['hand']['sigma_offset']:.3f} mV (line {OFFSET_3SIGMA * 1e3:.2f})")
+          f"3 sigma {pelgrom * 1e3:.3f} mV (line {OFFSET_3SIGMA * 1e3:.2f})")
+    worst_offset = pelgrom
+    found = []
     if not args.no_offset:
         mean, spread = offset_study(workers)
         print(f"tt, {SAMPLES} samples: offset mean {mean:.3f} mV, sigma {spread:.3f} mV, "
               f"3 sigma {3 * spread:.3f} mV")
-    return 0
+        if not agrees(pelgrom, 3e-3 * spread):
+            found.append(f"Pelgrom offset {pelgrom * 1e3:.3f} mV against {3 * spread:.3f} mV simulated")
+        worst_offset = max(pelgrom, 3e-3 * spread)
+
+    found += misses(results, gain_stage, output_stage, worst_offset)
+    for line in found:
+        print(f"miss: {line}")
+    return 1 if found else 0
 
 
 if __name__ == "__main__":
