@@ -431,6 +431,11 @@ given.
        when charging stops. The ``regulation`` bench charges an empty 47 µF
        cell for 10 ms from each source with the smallest VIN capacitor
        (SR-3, DR-14).
+   * - ``eoc_controller``
+     - Judge the reference loop and VSET's settling with the taps loaded by
+       ``trim_ladder``, the comparator's input and the pin: the margin is
+       below 60° at every lock corner, and code 63 to 0 settles past 10 µs at
+       tt and ss_cold.
 
 5 Runs of the pass switch so far
 ================================

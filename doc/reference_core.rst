@@ -84,8 +84,8 @@ draws 2.941 µA against 3.0 µA, the string 1.157 µA against 1.2 µA and A1
 0.905 µA against 1.5 µA. I1 draws 0.078 µA against 0.1 µA at ff, wcs, 100 °C,
 3.6 V. MPI carries about 4 pA in normal operation. The hand phase margin is
 about 10° above the simulated one, because the mirror poles and the
-distributed R are left out of the hand model. Every simulated margin is above
-60°.
+distributed R are left out of the hand model. Every simulated margin of the
+core alone is above 60°.
 
 4 Start-up
 ----------
@@ -180,10 +180,12 @@ ff_hot   3.0    1.99       2.06       2.254
 ff_hot   3.6    2.28       2.00       2.254
 ======== ====== ========== ========== =========
 
-The ``reference`` bench places the blocks one by one and breaks the loop at
-A1's output with a series source, where both feedback paths pass. Its figures
-are listed below beside the ideal-amplifier drift of the sizing study
-(``doc/reference_sizing.rst``) for the same corner.
+The ``reference`` bench places the blocks one by one, without ``ref_core``'s
+own wiring, and leaves T0 to T63 open. It breaks the loop at A1's output with
+a series source, where both feedback paths pass, and reads the margin by
+voltage injection alone. The crossing margins of section 7 come from the same
+bench. Its figures are listed below beside the ideal-amplifier drift of the
+sizing study (``doc/reference_sizing.rst``) for the same corner.
 
 ======== ========= ========= ========== ========= ==============
 corner   loop (dB) crossover phase      drift (%) study drift (%)
@@ -193,6 +195,9 @@ tt       109.6     301       77.1       0.496     0.497
 ss_cold  107.5     282       74.9       0.514     0.509
 ff_hot   106.4     282       81.7       0.620     0.622
 ======== ========= ========= ========== ========= ==============
+
+With ``trim_ladder``, the comparator's input and the VSET pin on the taps, as
+the controller joins them, the margin is below 60° at every lock corner.
 
 The drift is held by the row ``core_drift`` to 0.8 %, the drift share of the
 set-point budget. With the C-only extraction of the earlier runs the margins

@@ -153,7 +153,7 @@ listed below.
      - 0.496
      - 0.567
      - 0.620
-   * - ``reference.pm_deg``
+   * - ``reference.pm_deg``, the core's margin with nothing on its taps
      - 77.1
      - 74.9
      - 81.7
@@ -166,14 +166,15 @@ listed below.
 -------------
 
 The switches are sized for VSET settling to 0.1 LSB within 10 µs after a
-full-scale code change, at ss, 0 °C, wcs passives and VDDA = 2.5 V, the lowest
-throttle point. The load on VSET is the comparator's input device of the plan
-(sg13_hv_nmos 25 × 10 µm, 0.666 pF from its ``cgg`` at ss, 0 °C in saturation)
-and the pin, taken as 0.25 pF for a bond pad of the kit's 80 µm size with all
-metals stacked and its route. A tester on the pin adds its own load and must
-wait for it. The source is the string itself, 973 kΩ at tap 101 at that
-corner. The hand figure is the Elmore time constant of the string, six
-switches and the node and load capacitances, times ln(630).
+full-scale code change with an ideal VREF, at ss, 0 °C, wcs passives and
+VDDA = 2.5 V, the lowest throttle point. The load on VSET is the comparator's
+input device of the plan (sg13_hv_nmos 25 × 10 µm, 0.666 pF from its ``cgg``
+at ss, 0 °C in saturation) and the pin, taken as 0.25 pF for a bond pad of the
+kit's 80 µm size with all metals stacked and its route. A tester on the pin
+adds its own load and must wait for it. The source is the string itself,
+973 kΩ at tap 101 at that corner. The hand figure is the Elmore time constant
+of the string, six switches and the node and load capacitances, times
+ln(630).
 
 .. list-table:: Switch width at l = 0.45 µm, hand figures
    :header-rows: 1
@@ -240,6 +241,9 @@ stops the transient with a timestep too small at a string node.
 
 The settling agrees within 9 %. The leakage bound lies 2.7 times above the
 simulation, and both lie two orders below the 0.05 LSB target.
+
+With ``ref_core`` in place of the ideal VREF, a change from code 63 to 0 moves
+VREF, and VSET does not settle to 0.1 LSB within 10 µs at tt and ss_cold.
 
 4 Ladder bench
 --------------

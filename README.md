@@ -228,7 +228,7 @@ rows below.
 | `regfile_dusk` | 0 errors | codes kept while VDDA passes through VCELL at dusk and dawn; bench in `signoff/powerup.toml`, outside CI |
 | `regfile_idle` | 0 errors | codes kept with the host pins undriven for 10 ms |
 | `core_drift` | ≤ 0.8 % | VREF peak to peak over 0 °C to 100 °C, the drift share of the set-point budget |
-| `ref_loop` | ≥ 60° | phase margin of the reference loop |
+| `ref_loop` | ≥ 60° | phase margin of the reference core's blocks with nothing on the taps |
 | `budget_diode`, `budget_string`, `budget_amp`, `budget_startup` | 3.0, 1.2, 1.5, 0.1 µA | the reference core's share of the input current, by branch |
 | `comparator_delay` | ≤ 5 µs | comparator delay at 106 V/s, a line of the set-point budget |
 | `budget_comparator`, `budget_output` | 1.8, 0.3 µA | the comparator's gain stage and bias on VDDA, and its output stage on VDDO |
