@@ -432,10 +432,10 @@ given.
        cell for 10 ms from each source with the smallest VIN capacitor
        (SR-3, DR-14).
    * - ``eoc_controller``
-     - Judge the reference loop and VSET's settling with the taps loaded by
-       ``trim_ladder``, the comparator's input and the pin: the margin is
-       below 60° at every lock corner, and code 63 to 0 settles past 10 µs at
-       tt and ss_cold.
+     - Judge the reference loop's margin and VSET's settling after a code
+       change with ``trim_ladder``, the comparator's input and the pin on the
+       taps (``doc/reference_core.rst``, section 6; ``doc/trim_ladder.rst``,
+       section 3).
 
 5 Runs of the pass switch so far
 ================================
